@@ -1,0 +1,48 @@
+# ============================================================================
+# Makefile   build, sign-off and tests of the udtally library
+# ============================================================================
+
+SHELL     := /bin/bash
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+ROW_CELLS  = cw_unit fn_reset
+CELLS      = $(ROW_CELLS) cw_unit_row4
+STAGE      = TIMEFORMAT="stage $@: %R s"; time
+
+.PHONY: all build views check-template check-rules pytest signoff hand-check test clean
+
+all: build check-template signoff hand-check
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+build:
+	@$(STAGE) $(PYTHON) -m udtally.build $(CELLS)
+
+views: build
+	cp build/lef/*.lef lef/
+
+# ----------------------------------------------------------------------------
+# Checks and sign-off
+# ----------------------------------------------------------------------------
+
+check-template: build
+	@$(STAGE) $(PYTHON) -m udtally.checks.template_check $(ROW_CELLS:%=build/gds/%.gds)
+
+check-rules:
+	@$(STAGE) $(PYTHON) -m udtally.checks.rule_deck
+
+pytest:
+	@$(STAGE) $(PYTHON) -m pytest -q tests
+
+signoff: build
+	@$(STAGE) $(SIGNOFF) run signoff/udtally.toml
+
+hand-check: signoff
+	@$(STAGE) $(PYTHON) -m udtally.checks.hand_check
+
+test: build check-template check-rules pytest signoff hand-check
+
+clean:
+	rm -rf build

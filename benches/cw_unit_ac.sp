@@ -1,0 +1,45 @@
+* cw_unit_ac   capacitance of one unit tile and ratio error of a row of four
+
+.param t_ratio  = 0.75
+
+vdd vdd 0 {vdd}
+vt t 0 dc {t_ratio*vdd}
+
+* ---------------------------------------------------------------------------
+* one tile: plate driven, node held at T through a current probe
+* ---------------------------------------------------------------------------
+vplate plate 0 dc 0 ac 1
+vnode node t dc 0
+xtile plate node t vdd 0 cw_unit
+
+* ---------------------------------------------------------------------------
+* row of four: one copy for each driven plate, the other plates held at 0
+* ---------------------------------------------------------------------------
+vdrive drive 0 dc 0 ac 1
+vn0 n0 t dc 0
+vn1 n1 t dc 0
+vn2 n2 t dc 0
+vn3 n3 t dc 0
+xrow0 drive 0 0 0 n0 t vdd 0 cw_unit_row4
+xrow1 0 drive 0 0 n1 t vdd 0 cw_unit_row4
+xrow2 0 0 drive 0 n2 t vdd 0 cw_unit_row4
+xrow3 0 0 0 drive n3 t vdd 0 cw_unit_row4
+
+.control
+let frequency = 1e6
+ac lin 1 $&frequency $&frequency
+let scale = 1e15 / (2 * pi * frequency)
+let unit_ff = imag(i(vnode)) * scale
+let c0 = imag(i(vn0)) * scale
+let c1 = imag(i(vn1)) * scale
+let c2 = imag(i(vn2)) * scale
+let c3 = imag(i(vn3)) * scale
+let mean = (c0 + c1 + c2 + c3) / 4
+let spread = max(max(abs(c0 - mean), abs(c1 - mean)), max(abs(c2 - mean), abs(c3 - mean)))
+let ratio_error_pct = 100 * spread / mean
+echo "unit_ff = $&unit_ff"
+echo "row_end_ff = $&c0"
+echo "row_inner_ff = $&c1"
+echo "ratio_error_pct = $&ratio_error_pct"
+.endc
+.end
