@@ -30,16 +30,14 @@ let frequency = 1e6
 ac lin 1 $&frequency $&frequency
 let scale = 1e15 / (2 * pi * frequency)
 let unit_ff = imag(i(vnode)) * scale
-let c0 = imag(i(vn0)) * scale
-let c1 = imag(i(vn1)) * scale
-let c2 = imag(i(vn2)) * scale
-let c3 = imag(i(vn3)) * scale
-let mean = (c0 + c1 + c2 + c3) / 4
-let spread = max(max(abs(c0 - mean), abs(c1 - mean)), max(abs(c2 - mean), abs(c3 - mean)))
-let ratio_error_pct = 100 * spread / mean
+let tile0_ff = imag(i(vn0)) * scale
+let tile1_ff = imag(i(vn1)) * scale
+let tile2_ff = imag(i(vn2)) * scale
+let tile3_ff = imag(i(vn3)) * scale
 echo "unit_ff = $&unit_ff"
-echo "row_end_ff = $&c0"
-echo "row_inner_ff = $&c1"
-echo "ratio_error_pct = $&ratio_error_pct"
+echo "tile0_ff = $&tile0_ff"
+echo "tile1_ff = $&tile1_ff"
+echo "tile2_ff = $&tile2_ff"
+echo "tile3_ff = $&tile3_ff"
 .endc
 .end

@@ -31,15 +31,16 @@ xlow nl tbase 0 vdd vdd 0 fn_reset
 
 .control
 dc voffset -0.2 0.2 0.005
-let ron_kohm = vecmax(v(ron)) / 1000
-echo "ron_kohm = $&ron_kohm"
+wrdata ron_sweep.txt v(ron)
 
 tran 10p 12n
 meas tran high_start find v(nh) at = 1.5n
 meas tran high_end   find v(nh) at = 11.5n
 meas tran low_start  find v(nl) at = 1.5n
 meas tran low_end    find v(nl) at = 11.5n
-let droop_mv = 1000 * max(abs(high_end - high_start), abs(low_end - low_start))
-echo "droop_mv = $&droop_mv"
+let droop_high_mv = 1000 * (high_end - high_start)
+let droop_low_mv = 1000 * (low_end - low_start)
+echo "droop_high_mv = $&droop_high_mv"
+echo "droop_low_mv = $&droop_low_mv"
 .endc
 .end

@@ -56,7 +56,7 @@ The findings are listed in the following table.
      - 2 kΩ on a 112 fF node is 0.22 ns, so a 4 τ lead takes 0.9 ns at ss.
      - moderate
      - The reset switch is held to 1 kΩ over T ± 0.2 V at every corner, and the lead is stated against a measured kick residual of at most 2 mV.
-     - fn_reset_dc passes at tt (0.425 kΩ) and ss (0.913 kΩ) in the signoff run of this revision. The kick residual in pop73_timing is pending, and so are the corners of make corners.
+     - fn_reset_dc passes at tt (0.43 kΩ) and ss (0.92 kΩ) in the signoff run of this revision. At ss and -40 C it gives 2.82 kΩ (signoff sim), which misses the limit and stands in the pending list. The kick residual in pop73_timing is pending.
    * - R9
      - 5 µA at 1.2 V is 240 kΩ with a 45 kΩ source at 0.75 VDD. 18 to 54 fC per cycle from the tails with 0.5 pF on T put T 92 mV low at release.
      - moderate

@@ -1,0 +1,79 @@
+# ============================================================================
+# post.py   read what a bench deck wrote into its run folder
+# ============================================================================
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    """A run left no usable output."""
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise BenchError("SIGNOFF_DIR names no run folder")
+    return Path(folder)
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{where}: {text!r} is no number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def logged_figures(folder, names):
+    """The named 'name = value' lines that the deck echoed into run.log."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise BenchError(f"{log}: no run log")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = number(match.group(2), f"{log}: {match.group(1)}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{log}: no line for {', '.join(missing)}")
+    return found
+
+
+def table(path):
+    """Rows of numbers that ngspice's wrdata wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no data file")
+    rows = []
+    for index, line in enumerate(path.read_text().splitlines(), 1):
+        if line.strip():
+            rows.append([number(field, f"{path}:{index}") for field in line.split()])
+    if not rows:
+        raise BenchError(f"{path}: no data")
+    if len({len(row) for row in rows}) != 1:
+        raise BenchError(f"{path}: rows of unequal length")
+    return rows
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(compute):
+    """Run a bench's figure function on the current run folder."""
+    try:
+        report(compute(run_folder()))
+    except BenchError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    return 0
