@@ -58,10 +58,10 @@ def test_two_pins_on_one_metal_fail(tmp_path):
 
 
 def test_missing_and_garbled_layout_fail(tmp_path):
-    with pytest.raises(LefError, match="no layout"):
+    with pytest.raises(LefError, match="no such layout"):
         write_lef(tmp_path / "absent.gds", "absent", PINS, tmp_path / "absent.lef")
     (tmp_path / "garbled.gds").write_bytes(b"not a layout")
-    with pytest.raises(LefError, match="cannot read"):
+    with pytest.raises(LefError, match="unreadable layout"):
         write_lef(tmp_path / "garbled.gds", "garbled", PINS, tmp_path / "garbled.lef")
 
 

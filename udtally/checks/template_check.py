@@ -10,21 +10,15 @@ import klayout.db as db
 
 from udtally import template
 from udtally.layers import gds
+from udtally.readgds import LayoutError, read_layout
 
 
-class TemplateError(Exception):
+class TemplateError(LayoutError):
     """The layout cannot be read or judged."""
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TemplateError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TemplateError(f"{path}: unreadable layout ({error})") from None
+    layout = read_layout(path, TemplateError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise TemplateError(f"{path}: {len(tops)} top cells, expected one")
