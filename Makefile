@@ -9,7 +9,7 @@ ROW_CELLS  = cw_unit fn_reset
 CELLS      = $(ROW_CELLS) cw_unit_row4
 STAGE      = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all build views check-template check-rules pytest signoff hand-check test clean
+.PHONY: all deps build views check-template check-rules pytest signoff hand-check test clean
 
 all: build check-template signoff hand-check
 
@@ -17,7 +17,11 @@ all: build check-template signoff hand-check
 # Views
 # ----------------------------------------------------------------------------
 
-build:
+deps:
+	@$(PYTHON) -c "import gdstk, klayout.db, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+
+build: deps
 	@$(STAGE) $(PYTHON) -m udtally.build $(CELLS)
 
 views: build
@@ -30,10 +34,10 @@ views: build
 check-template: build
 	@$(STAGE) $(PYTHON) -m udtally.checks.template_check $(ROW_CELLS:%=build/gds/%.gds)
 
-check-rules:
+check-rules: deps
 	@$(STAGE) $(PYTHON) -m udtally.checks.rule_deck
 
-pytest:
+pytest: deps
 	@$(STAGE) $(PYTHON) -m pytest -q tests
 
 signoff: build

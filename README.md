@@ -9,7 +9,7 @@ On a fresh machine, two commands are needed:
     make          # build every view from source and run the sign-off
     make test     # the tests that CI runs: build, pytest, own checks and signoff run
 
-`.ci/run` installs the Python packages that the project imports and then calls `make test`.
+Both install the Python packages of `requirements.txt` when they are missing. `.ci/run` installs them too and then calls `make test`.
 
 ## 2 Tools
 
