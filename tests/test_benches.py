@@ -62,19 +62,15 @@ def test_garbled_sweep_fails(tmp_path):
         fn_reset_dc.figures(folder)
 
 
-def test_missing_droop_line_fails(tmp_path):
+@pytest.mark.parametrize("line, replacement, message", [
+    ("droop_low_mv = 0.0256\n", "", "no line for droop_low_mv"),
+    ("droop_low_mv = 0.0256", "droop_low_mv = 0.02x56", "no number"),
+])
+def test_missing_or_garbled_droop_line_fails(tmp_path, line, replacement, message):
     folder = copy_case(tmp_path, "fn_reset_dc_run")
     log = folder / "run.log"
-    log.write_text(log.read_text().replace("droop_low_mv = 0.0256\n", ""))
-    with pytest.raises(post.BenchError, match="no line for droop_low_mv"):
-        fn_reset_dc.figures(folder)
-
-
-def test_garbled_droop_line_fails(tmp_path):
-    folder = copy_case(tmp_path, "fn_reset_dc_run")
-    log = folder / "run.log"
-    log.write_text(log.read_text().replace("droop_low_mv = 0.0256", "droop_low_mv = 0.02x56"))
-    with pytest.raises(post.BenchError, match="no number"):
+    log.write_text(log.read_text().replace(line, replacement))
+    with pytest.raises(post.BenchError, match=message):
         fn_reset_dc.figures(folder)
 
 
