@@ -5,7 +5,7 @@
 SHELL     := /bin/bash
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
-ROW_CELLS  = cw_unit fn_reset
+ROW_CELLS  = cw_unit fn_reset sttl_engen sttl_join3
 CELLS      = $(ROW_CELLS) cw_unit_row4
 STAGE      = TIMEFORMAT="stage $@: %R s"; time
 

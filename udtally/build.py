@@ -6,13 +6,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from udtally.cells import cw_unit, cw_unit_row4, fn_reset
+from udtally.cells import cw_unit, cw_unit_row4, fn_reset, sttl_engen, sttl_join3
 from udtally.views.lef import LefError, site_lef, write_lef
 
 # cell name: (generator module, row cell)
 CELLS = {
     "cw_unit":      (cw_unit,      True),
     "fn_reset":     (fn_reset,     True),
+    "sttl_engen":   (sttl_engen,   True),
+    "sttl_join3":   (sttl_join3,   True),
     "cw_unit_row4": (cw_unit_row4, False),
 }
 

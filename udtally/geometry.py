@@ -283,3 +283,58 @@ def mim(drawing, x, y, side):
     cover = rule("TV1.d")
     top = Box(cuts[0].x0 - cover, cuts[0].y0 - cover, cuts[-1].x1 + cover, cuts[-1].y1 + cover)
     return square, top
+
+
+# ----------------------------------------------------------------------------
+# Static CMOS on the routing grid
+# ----------------------------------------------------------------------------
+
+def contact_column(drawing, x, y0, y1):
+    """Contacts down one diffusion between y0 and y1 with their Metal1 column."""
+    cuts = drawing.cuts("Cont", x - rule("Cnt.a") / 2, y0 + rule("Cnt.c"), x + rule("Cnt.a") / 2, y1 - rule("Cnt.c"))
+    half = max(rule("Cnt.a"), rule("V1.a") + 2 * rule("V1.c")) / 2
+    endcap = rule("M1.c1")
+    return drawing.rect("Metal1", x - half, cuts[0].y0 - endcap, x + half, cuts[-1].y1 + endcap)
+
+
+def diffusion(drawing, first_track, nets, y, finger_width):
+    """One Activ strip with diffusions on every other vertical track from first_track.
+
+    nets holds one entry per diffusion, None where it carries no contact (the
+    middle of a series stack). The gates lie on the tracks in between.
+    Returns the Metal1 column of every contacted diffusion by its index.
+    """
+    if finger_width < rule("Act.a"):
+        raise ValueError(f"{drawing.name}: finger {finger_width} um is below Act.a")
+    end = rule("Cnt.a") / 2 + rule("Cnt.c")
+    left = template.vertical_track(first_track)
+    right = template.vertical_track(first_track + 2 * (len(nets) - 1))
+    drawing.rect("Activ", left - end, y, right + end, y + finger_width)
+    columns = {}
+    for index, net in enumerate(nets):
+        if net is not None:
+            x = template.vertical_track(first_track + 2 * index)
+            columns[index] = contact_column(drawing, x, y, y + finger_width)
+    return columns
+
+
+def poly_gate(drawing, track, y0, y1, length, contact_y):
+    """A vertical gate line on a track from y0 to y1 with one contact at contact_y.
+
+    Returns the Metal1 box that just covers the contact, with its endcap along x.
+    """
+    x = template.vertical_track(track)
+    drawing.rect("GatPoly", x - length / 2, y0, x + length / 2, y1)
+    pad = rule("Cnt.a") / 2 + rule("Cnt.d")
+    drawing.rect("GatPoly", x - pad, contact_y - pad, x + pad, contact_y + pad)
+    drawing.cuts("Cont", x - pad, contact_y - pad, x + pad, contact_y + pad)
+    half = rule("Cnt.a") / 2
+    endcap = half + rule("M1.c1")
+    return Box(snap(x - endcap), snap(contact_y - half), snap(x + endcap), snap(contact_y + half))
+
+
+def track_width(last_track):
+    """Least cell width whose last diffusion track keeps the Activ margin to the side."""
+    end = rule("Cnt.a") / 2 + rule("Cnt.c")
+    least = template.vertical_track(last_track) + end + template.ACTIVE_MARGIN
+    return snap(math.ceil(least / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)

@@ -2,6 +2,8 @@
 # sttl_engen.py   enable generate, NAND of Q and Q_B and an inverter
 # ============================================================================
 
+from udtally.cells import nand_inverter
+
 # EO_B drives one sttl_join3 input and about 20 um of wiring, EO one gate
 # input of the phase line and the same wiring: about 6 fF each.
 NMOS_WIDTH = 0.90
@@ -24,3 +26,7 @@ FUNCTIONS = {
     "EO_B": "!(Q & Q_B)",
     "EO":   "(Q & Q_B)",
 }
+
+
+def build():
+    return nand_inverter.draw("sttl_engen", ["Q", "Q_B"], "EO_B", "EO", NMOS_WIDTH, PMOS_WIDTH, LENGTH)

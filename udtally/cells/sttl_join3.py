@@ -2,6 +2,8 @@
 # sttl_join3.py   completion join, NAND of three done inputs and an inverter
 # ============================================================================
 
+from udtally.cells import nand_inverter
+
 # J_B drives the enable of the next layer and J the phase line, each about
 # 10 fF with its wiring.
 NMOS_WIDTH = 1.20
@@ -25,3 +27,7 @@ FUNCTIONS = {
     "J":   "!(D1 & D2 & D3)",
     "J_B": "(D1 & D2 & D3)",
 }
+
+
+def build():
+    return nand_inverter.draw("sttl_join3", ["D1", "D2", "D3"], "J", "J_B", NMOS_WIDTH, PMOS_WIDTH, LENGTH)
