@@ -5,8 +5,9 @@
 import pytest
 
 from udtally import template
-from udtally.cells import cw_unit
-from udtally.geometry import Drawing, mim, mos
+from udtally.cells import cw_unit, nand_inverter, sttl_engen, sttl_join3
+from udtally.geometry import Drawing, diffusion, mim, mos, track_width
+from udtally.rules import rule
 from udtally.views.lef import LefError, write_lef
 
 PINS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "T": ("INOUT", "SIGNAL")}
@@ -91,3 +92,95 @@ def test_devices_below_kit_minimum_raise():
 def test_via_stack_downwards_raises():
     with pytest.raises(ValueError, match="no via stack"):
         Drawing("stack", 4 * template.SITE_WIDTH).via_stack("Metal3", "Metal1", 1.0, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Static CMOS cells
+# ----------------------------------------------------------------------------
+
+def test_diffusion_below_kit_minimum_raises():
+    drawing = Drawing("small", 4 * template.SITE_WIDTH)
+    with pytest.raises(ValueError, match="below Act.a"):
+        diffusion(drawing, 1, ["VSS", "Y"], 1.0, rule("Act.a") - 0.005)
+
+
+def test_devices_just_past_the_row_raise():
+    room = template.NMOS_TOP - template.NMOS_BOTTOM
+    nand_inverter.draw("fits", ["A", "B"], "Y", "Z", room, 1.0, 0.13)
+    with pytest.raises(ValueError, match="do not fit the row"):
+        nand_inverter.draw("tall", ["A", "B"], "Y", "Z", room + 0.005, 1.0, 0.13)
+    room = template.PMOS_TOP - template.PMOS_BOTTOM
+    with pytest.raises(ValueError, match="do not fit the row"):
+        nand_inverter.draw("tall", ["A", "B"], "Y", "Z", 1.0, room + 0.005, 0.13)
+
+
+def test_track_width_is_whole_sites():
+    assert track_width(7) == pytest.approx(9 * template.SITE_WIDTH)
+    assert track_width(9) == pytest.approx(11 * template.SITE_WIDTH)
+
+
+def pin_region(text, pin):
+    """Metal of one pin in a LEF, in nm."""
+    import klayout.db as db
+    block = text.split(f"  PIN {pin}\n", 1)[1].split(f"  END {pin}", 1)[0]
+    region = db.Region()
+    for line in block.splitlines():
+        words = line.split()
+        if words and words[0] in ("RECT", "POLYGON"):
+            values = [round(float(v) * 1000) for v in words[1:-1]]
+            points = list(zip(values[0::2], values[1::2]))
+            if words[0] == "RECT":
+                region.insert(db.Box(*points[0], *points[1]))
+            else:
+                region.insert(db.Polygon([db.Point(x, y) for x, y in points]))
+    return region
+
+
+def covers_landing(region):
+    """Whether a Metal1 pin holds a whole Via1 landing at a crossing of the routing grid."""
+    import klayout.db as db
+    half_x = round((rule("V1.a") / 2 + rule("V1.c")) * 1000)
+    half_y = round((rule("V1.a") / 2 + rule("V1.c1")) * 1000)
+    box = region.bbox()
+    for k in range(int(box.right / 480) + 2):
+        x = round(template.vertical_track(k) * 1000)
+        for j in range(int(box.top / 420) + 2):
+            y = round(template.horizontal_track(j) * 1000)
+            if (db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y)) - region).is_empty():
+                return True
+    return False
+
+
+def metal1_signal_pins(tmp_path, module):
+    name = module.__name__.rsplit(".", 1)[1]
+    path = tmp_path / f"{name}.gds"
+    module.build().write(path)
+    text = write_lef(path, name, module.PINS, tmp_path / f"{name}.lef")
+    for pin, (direction, use) in module.PINS.items():
+        block = text.split(f"  PIN {pin}\n", 1)[1]
+        if use == "SIGNAL" and "LAYER Metal1 ;" in block.split(f"  END {pin}", 1)[0]:
+            yield pin, pin_region(text, pin)
+
+
+@pytest.mark.parametrize("module", [sttl_engen, sttl_join3])
+def test_signal_pins_sit_on_routing_tracks(tmp_path, module):
+    pins = dict(metal1_signal_pins(tmp_path, module))
+    assert set(pins) == {pin for pin in module.PINS if pin not in ("T", "VDD", "VSS")}
+    for pin, region in pins.items():
+        assert covers_landing(region), pin
+
+
+def test_pin_off_the_tracks_fails():
+    import klayout.db as db
+    on_track = db.Region(db.Box(2030, 2360, 2290, 2710))
+    assert covers_landing(on_track)
+    assert not covers_landing(on_track.moved(0, 60))
+    assert not covers_landing(on_track.moved(130, 0))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: R and R_B are gate straps 0.26 um tall between "
+                                       "two Metal1 tracks; they are redrawn with the routed slice")
+def test_fn_reset_pins_sit_on_routing_tracks(tmp_path):
+    from udtally.cells import fn_reset
+    for pin, region in metal1_signal_pins(tmp_path, fn_reset):
+        assert covers_landing(region), pin
