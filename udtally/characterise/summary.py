@@ -1,0 +1,68 @@
+# ============================================================================
+# summary.py   JSON summary of one corner, for the datasheet
+# ============================================================================
+
+import json
+from pathlib import Path
+
+# ----------------------------------------------------------------------------
+# Keys
+# ----------------------------------------------------------------------------
+
+# Top level
+#   library            Liberty library name (udtally_tt)
+#   corner, process    corner and transistor process of the limits file
+#   vdd, temp          V and C
+#   slews_ns           input slew index, 20 to 80 %
+#   loads_ff           output load index; every output carries it
+#   cells              {cell name: cell}
+#
+# Cell
+#   netlist            the netlist that was simulated
+#   width_um, height_um, area_um2
+#   pins               {pin: [direction, use]} as the cell module states them
+#   functions          {output: Liberty function}
+#   capacitance_ff     {pin: {rise, fall, mean}}, charge over swing
+#   arcs               list of arcs, below
+#   input_energy       list of {pin, when, rise_fj, fall_fj}: energy per input edge
+#                      over slews_ns, in a side state (when) that toggles no output
+#   leakage_pw         list of {state, value}, state as {input: 0 or 1}
+#   cell_leakage_pw    mean of the states
+#
+# Arc
+#   related, output, sense      input, output and timing_sense
+#   side_states                 list of {input: level} in which related toggles output
+#   cell_rise, cell_fall        ns, rows over slews_ns, columns over loads_ff,
+#   rise_transition,            each entry from the slowest side state
+#   fall_transition
+#   rise_energy_fj,             energy of the edges on which the output rises or
+#   fall_energy_fj              falls: from the supplies, less leakage over the
+#                               window and C V2 of every load that was charged,
+#                               shared equally by the outputs that switched
+
+
+def summary(corner, slews, loads, cells):
+    return {
+        "library":  f"udtally_{corner.name}",
+        "corner":   corner.name,
+        "process":  corner.process,
+        "vdd":      corner.vdd,
+        "temp":     corner.temp,
+        "slews_ns": list(slews),
+        "loads_ff": list(loads),
+        "cells":    cells,
+    }
+
+
+def write_summary(data, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def read_summary(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no summary")
+    return json.loads(path.read_text())
