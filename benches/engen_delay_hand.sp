@@ -1,0 +1,39 @@
+* engen_delay_hand   sttl_engen Q rising to EO_B falling, written by hand
+
+* Typical corner. The model files are found on the kit's own sourcepath, so
+* ngspice must start with the .spiceinit of libs.tech/ngspice.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.include sg13g2_bondpad.lib
+.option seed=1
+.temp 27
+
+.include ../build/extracted/sttl_engen.spice
+
+* slew is 20 to 80 % of the swing. EO carries the same load as EO_B, as in
+* the Liberty tables.
+.param vdd  = 1.2
+.param slew = 150p
+.param load = 8f
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vt   t   0 0
+vq_b q_b 0 {vdd}
+vq   q   0 pwl(0 0 1n 0 {1n + slew / 0.6} {vdd})
+ceo_b eo_b 0 {load}
+ceo   eo   0 {load}
+xdut q q_b eo eo_b t vdd vss sttl_engen
+
+.control
+set num_threads=1
+tran 0.5p 3n
+meas tran delay_fall trig v(q) val=0.6 rise=1 targ v(eo_b) val=0.6 fall=1
+let delay_fall_ps = 1e12 * delay_fall
+echo "delay_fall_ps = $&delay_fall_ps"
+.endc
+.end
