@@ -2,14 +2,15 @@
 # Makefile   build, sign-off and tests of the udtally library
 # ============================================================================
 
-SHELL     := /bin/bash
-PYTHON    ?= python3
-SIGNOFF   ?= signoff
-ROW_CELLS  = cw_unit fn_reset sttl_engen sttl_join3
-CELLS      = $(ROW_CELLS) cw_unit_row4
-STAGE      = TIMEFORMAT="stage $@: %R s"; time
+SHELL       := /bin/bash
+PYTHON      ?= python3
+SIGNOFF     ?= signoff
+ROW_CELLS    = cw_unit fn_reset sttl_engen sttl_join3
+CELLS        = $(ROW_CELLS) cw_unit_row4
+LOGIC_CELLS  = sttl_engen sttl_join3
+STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all deps build views check-template check-rules pytest signoff hand-check test clean
+.PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check test clean
 
 all: build check-template signoff hand-check
 
@@ -24,8 +25,19 @@ deps:
 build: deps
 	@$(STAGE) $(PYTHON) -m udtally.build $(CELLS)
 
-views: build
+extract: build
+	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(LOGIC_CELLS)
+
+characterise: extract
+	@$(STAGE) { $(PYTHON) -m udtally.characterise --jobs 2 $(LOGIC_CELLS) && \
+	    $(PYTHON) -m udtally.characterise.verilog $(LOGIC_CELLS) && \
+	    $(PYTHON) -m udtally.checks.hand_delay; }
+
+views: build characterise
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------------
 # Checks and sign-off

@@ -32,15 +32,17 @@ The following table lists the top-level folders.
 
 | folder | contents |
 |---|---|
-| `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, own checks |
+| `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, characteriser, own checks |
 | `cells/` | CDL of every cell, written by hand |
 | `lef/` | committed LEF abstracts, written by `udtally/views/lef.py` |
-| `benches/` | SPICE benches that `signoff` runs on the extracted netlists |
+| `lib/` | committed Liberty of the logic cells at tt and ss, written by `udtally/characterise` |
+| `verilog/` | committed Verilog models of the logic cells, written by `udtally/characterise/verilog.py` |
+| `benches/` | SPICE benches that `signoff` runs on the extracted netlists, and a hand-written delay deck |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
-| `doc/` | design review table and CI stage times |
+| `doc/` | design review table, CI stage times and characterisation |
 
-Generated layout goes to `build/` and is never committed. After a change to a generator, `make views` copies the rebuilt LEF into `lef/`, which `signoff` compares with the rebuilt one.
+Generated layout goes to `build/` and is never committed. After a change to a generator, `make views` copies the rebuilt LEF into `lef/`, which `signoff` compares with the rebuilt one. `make views` also characterises the logic cells again (`make characterise`) and copies the Liberty and Verilog into `lib/` and `verilog/`. The characterisation is described in `doc/characterisation.rst`.
 
 ## 4 Own checks
 
@@ -51,3 +53,4 @@ The project's own checks run in `make test` next to `signoff`.
 | `make check-rules` | the rule table against the values that the kit's KLayout DRC deck loads |
 | `make check-template` | every generated row cell against the row template |
 | `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification |
+| `make characterise` | ends with `udtally/checks/hand_delay.py`, a hand-written delay deck of sttl_engen against the tt Liberty |
