@@ -164,7 +164,7 @@ def test_negative_delay_fails(tmp_path):
 def test_missing_delay_fails(tmp_path):
     _, runs = engen_plan(tmp_path)
     text = re.sub(r"(?m)^delay_eo_b_fall .*\n", "", (RECORDED / "engen_q_edge.log").read_text())
-    with pytest.raises(simulate.SimulationError, match=rf"Q with Q_B=1, .*no value of delay_eo_b_fall in .*{EDGE_RUN}"):
+    with pytest.raises(simulate.SimulationError, match=rf"Q->EO, Q->EO_B with Q_B=1, .*no value of delay_eo_b_fall in .*{EDGE_RUN}"):
         recorded_run(runs[EDGE_RUN], text=text)
 
 
@@ -192,7 +192,7 @@ def test_garbled_output_fails(tmp_path, old, new, message):
 def test_missing_output_fails(tmp_path):
     _, runs = engen_plan(tmp_path)
     run = runs[EDGE_RUN]
-    with pytest.raises(simulate.SimulationError, match=rf"Q with Q_B=1, .*: no ngspice output .*{EDGE_RUN}/run.log"):
+    with pytest.raises(simulate.SimulationError, match=rf"Q->EO, Q->EO_B with Q_B=1, .*: no ngspice output .*{EDGE_RUN}/run.log"):
         simulate.read_log(run.folder / "run.log", run.measures, run.label)
 
 

@@ -111,8 +111,10 @@ class Plan:
                 if self.level(output, levels | {pin: 0}) != self.level(output, levels | {pin: 1})}
 
     def edge_run(self, pin, side, slew, load, tag):
-        deck, measures, timing = edge_deck(self.cell, self.corner, pin, side, slew, load, self.toggled(pin, side))
-        label = f"{self.name} at {self.corner.name}, {pin} with {side_text(side)}, slew {slew:g} ns, load {load:g} fF"
+        toggled = self.toggled(pin, side)
+        deck, measures, timing = edge_deck(self.cell, self.corner, pin, side, slew, load, toggled)
+        arcs = ", ".join(f"{pin}->{output}" for output in toggled) or f"{pin} alone"
+        label = f"{self.name} at {self.corner.name}, {arcs} with {side_text(side)}, slew {slew:g} ns, load {load:g} fF"
         run = Run(label, self.folder / tag, deck, measures)
         run.pin, run.side, run.slew, run.load, run.timing = pin, side, slew, load, timing
         return run
