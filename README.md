@@ -1,6 +1,6 @@
 # udtally
 
-udtally is a (7,3) parallel counter macro, pop73, for IHP SG13G2, built in self-timed threshold logic from the library's own leaf cells. Every cell is generated in Python from a table of the kit's layout rules, drawn with gdstk on one row template, and signed off with the `signoff` command. The design is described in the architecture document of the project (revision 2).
+udtally is a (7,3) parallel counter macro, pop73, for IHP SG13G2, built in self-timed threshold logic from the library's own leaf cells. Every cell is generated in Python from a table of the kit's layout rules, drawn with gdstk on one row template, and signed off with the `signoff` command. The design is described in the architecture document of the project (revision 3).
 
 ## 1 Getting started
 
