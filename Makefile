@@ -9,7 +9,7 @@ ROW_CELLS  = cw_unit fn_reset
 CELLS      = $(ROW_CELLS) cw_unit_row4
 STAGE      = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all deps build views check-template check-rules pytest signoff hand-check test clean
+.PHONY: all deps build views check-template check-rules pytest signoff hand-check datasheets test clean
 
 all: build check-template signoff hand-check
 
@@ -47,6 +47,14 @@ hand-check: signoff
 	@$(STAGE) $(PYTHON) -m udtally.checks.hand_check
 
 test: build check-template check-rules pytest signoff hand-check
+
+# ----------------------------------------------------------------------------
+# Datasheets
+# ----------------------------------------------------------------------------
+
+# Bench figures come from the last signoff run, so run make signoff first.
+datasheets: build
+	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS)
 
 clean:
 	rm -rf build

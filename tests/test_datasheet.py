@@ -1,0 +1,202 @@
+# ============================================================================
+# test_datasheet.py   datasheet generator on recorded and altered inputs
+# ============================================================================
+
+import json
+import re
+import shutil
+
+import pytest
+
+from conftest import CASES, ROOT
+from udtally import build
+from udtally.views import datasheet
+from udtally.views.datasheet import DatasheetError, Inputs
+
+CASE = CASES / "datasheet"
+TILE_SPECS = ["unit_capacitance_low", "unit_capacitance_high", "tile_ratio_error"]
+RESET_SPECS = ["reset_on_resistance", "reset_droop"]
+
+
+def bench_rows(names, values=CASE / "values.csv"):
+    specs, _ = datasheet.read_config(ROOT / "signoff/udtally.toml", ROOT)
+    return datasheet.bench_rows(names, datasheet.read_values(values), specs)
+
+
+def liberty_inputs(tmp_path, change=None):
+    """The recorded summaries, with the tt one altered by change."""
+    for corner in datasheet.CORNERS:
+        shutil.copy(CASE / f"udtally_{corner}.json", tmp_path / f"udtally_{corner}.json")
+    if change:
+        path = tmp_path / "udtally_tt.json"
+        path.write_text(change(path.read_text()))
+    return Inputs(liberty=str(tmp_path / "udtally_{corner}.json"))
+
+
+def png_width(path):
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    return int.from_bytes(data[16:20], "big")
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def test_tile_figures_of_recorded_run():
+    capacitance, ratio = bench_rows(TILE_SPECS)
+    assert capacitance["values"] == {"tt": pytest.approx(13.1308), "ss": pytest.approx(14.3359)}
+    assert (capacitance["min"], capacitance["max"], capacitance["unit"]) == (11.0, 15.0, "fF")
+    assert ratio["values"] == {"tt": pytest.approx(0.0619525), "ss": pytest.approx(0.0571015)}
+    assert (ratio["min"], ratio["max"]) == (None, 0.5)
+
+
+def test_reset_figures_of_recorded_run():
+    resistance, droop = bench_rows(RESET_SPECS)
+    assert resistance["values"] == {"tt": pytest.approx(0.432629), "ss": pytest.approx(0.919956)}
+    assert droop["values"] == {"tt": pytest.approx(0.0001), "ss": pytest.approx(0.0256)}
+    assert (resistance["max"], droop["max"]) == (1.0, 1.0)
+
+
+def test_bench_table_text():
+    _, corners = datasheet.read_config(ROOT / "signoff/udtally.toml", ROOT)
+    text = "\n".join(datasheet.bench_section(bench_rows(TILE_SPECS), corners, "abc1234"))
+    assert "``signoff run signoff/udtally.toml`` at commit abc1234" in text
+    assert ("* - plate to node capacitance of one unit tile\n     - fF\n     - 13.13\n     - 14.34\n"
+            "     - 11\n     - 15") in text
+    assert "     - 0.06195\n     - 0.0571\n     -\n     - 0.5" in text
+
+
+def test_missing_bench_row_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("".join(line for line in (CASE / "values.csv").open() if not line.startswith("reset_droop,ss")))
+    with pytest.raises(DatasheetError, match="reset_droop at ss"):
+        bench_rows(RESET_SPECS, path)
+
+
+def test_unknown_spec_row_fails():
+    with pytest.raises(DatasheetError, match="no spec row tile_gain"):
+        bench_rows(["tile_gain"])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("values_garbled.csv", "no number"),
+    ("values_no_columns.csv", "columns"),
+])
+def test_garbled_values_fail(case, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(CASES / case)
+
+
+def test_short_values_line_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nreset_droop,tt,0.0001\n")
+    with pytest.raises(DatasheetError, match="wrong number of fields"):
+        datasheet.read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="run make signoff"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+# ----------------------------------------------------------------------------
+# Liberty figures
+# ----------------------------------------------------------------------------
+
+def test_liberty_figures_at_middle_point():
+    summaries = datasheet.liberty_figures("sttl_engen", Inputs(liberty=str(CASE / "udtally_{corner}.json")))
+    tt, ss = summaries["tt"], summaries["ss"]
+    assert (tt["slew_ns"], tt["load_pf"], tt["vdd"], ss["temp"]) == (0.1, 0.006, 1.2, 125)
+    assert tt["capacitance"] == {"Q": 0.0025, "Q_B": 0.0024}
+    assert tt["arcs"][("Q", "EO_B")] == {"sense": "negative_unate", "cell_rise": 0.03, "cell_fall": 0.025}
+    assert ss["arcs"][("Q_B", "EO")]["cell_fall"] == pytest.approx(0.098)
+    assert ss["leakage"]["Q & Q_B"] == pytest.approx(3.0)
+
+
+def test_liberty_table_text():
+    summaries = datasheet.liberty_figures("sttl_engen", Inputs(liberty=str(CASE / "udtally_{corner}.json")))
+    text = "\n".join(datasheet.liberty_section(summaries, "abc1234"))
+    assert "``python3 -m udtally.characterise`` at commit abc1234" in text
+    assert "input slew of 100 ps and a load of 6 fF" in text
+    assert "* - Q to EO_B\n     - negative unate\n     - 30\n     - 60\n     - 25\n     - 50" in text
+    assert "* - Q\n     - 2.5\n     - 5" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text[:-40], "garbled JSON"),
+    (lambda text: text.replace('"sttl_engen"', '"sttl_other"'), "no cell sttl_engen"),
+    (lambda text: text.replace('"leakage_nw"', '"leakage"'), "no 'leakage_nw'"),
+    (lambda text: text.replace('"corner": "tt"', '"corner": "ss"'), "corner 'ss'"),
+    (lambda text: text.replace("0.0025", '"NaN"'), "not finite"),
+    (lambda text: text.replace("0.0025", '"small"'), "no number"),
+    (lambda text: text.replace('"slews_ns": [\n  0.02,', '"slews_ns": ['), "is not 2 by 3"),
+    (lambda text: text.replace('"arcs": [', '"arcs": 7, "x": ['), "does not follow"),
+])
+def test_garbled_summary_fails(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.liberty_figures("sttl_engen", liberty_inputs(tmp_path, change))
+
+
+def test_corners_with_other_arcs_fail(tmp_path):
+    def drop_arc(text):
+        summary = json.loads(text)
+        summary["cells"]["sttl_engen"]["arcs"].pop()
+        return json.dumps(summary)
+    with pytest.raises(DatasheetError, match="arcs entries at ss differ"):
+        datasheet.liberty_figures("sttl_engen", liberty_inputs(tmp_path, drop_arc))
+
+
+def test_missing_summary_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no Liberty summary"):
+        datasheet.liberty_figures("sttl_engen", Inputs(liberty=str(tmp_path / "udtally_{corner}.json")))
+
+
+# ----------------------------------------------------------------------------
+# Descriptions, layout and the whole page
+# ----------------------------------------------------------------------------
+
+def test_description_must_name_every_pin(tmp_path):
+    text = (ROOT / "doc/cells/src/fn_reset.toml").read_text().replace('R_B = "', 'RB = "')
+    (tmp_path / "fn_reset.toml").write_text(text)
+    with pytest.raises(DatasheetError, match="missing R_B, extra RB"):
+        datasheet.describe("fn_reset", datasheet.module_of("fn_reset"), Inputs(sources=str(tmp_path / "{cell}.toml")))
+
+
+def test_description_field_from_module(tmp_path):
+    description = datasheet.describe("fn_reset", datasheet.module_of("fn_reset"), Inputs())
+    assert "Both devices have 12 fingers at L = 0.13 µm" in description["design"]
+    text = (ROOT / "doc/cells/src/fn_reset.toml").read_text().replace("{FINGERS}", "{FINGER_COUNT}")
+    (tmp_path / "fn_reset.toml").write_text(text)
+    with pytest.raises(DatasheetError, match="FINGER_COUNT"):
+        datasheet.describe("fn_reset", datasheet.module_of("fn_reset"), Inputs(sources=str(tmp_path / "{cell}.toml")))
+
+
+def test_cell_without_gds_fails(tmp_path):
+    inputs = Inputs(gds=str(tmp_path / "{cell}.gds"), values=str(CASE / "values.csv"), out=str(tmp_path / "doc"))
+    with pytest.raises(DatasheetError, match="no such layout"):
+        datasheet.generate("cw_unit", inputs, run="abc1234")
+    assert not (tmp_path / "doc").exists()
+
+
+def test_picture_without_klayout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(DatasheetError, match="klayout is not on PATH"):
+        datasheet.draw_picture(tmp_path / "cw_unit.gds", "cw_unit", tmp_path / "cw_unit.png")
+
+
+def test_datasheet_of_built_tile(tmp_path):
+    build.build(["cw_unit"], tmp_path / "build")
+    inputs = Inputs(gds=str(tmp_path / "build/gds/{cell}.gds"), values=str(CASE / "values.csv"),
+                    out=str(tmp_path / "doc"))
+    page = datasheet.generate("cw_unit", inputs, run="abc1234")
+    text = page.read_text()
+    assert text.startswith(".. Generated by udtally/views/datasheet.py from\n   doc/cells/src/cw_unit.toml\n")
+    assert "Unit weight tile (cw_unit)\n==========================" in text
+    assert "6.24 µm wide (13 sites) and 5.04 µm tall, an area of 31.45 µm²" in text
+    assert "at commit abc1234" in text and "     - 13.13\n     - 14.34" in text
+    assert png_width(tmp_path / "doc/cw_unit.png") == datasheet.PICTURE_WIDTH
+
+
+def test_run_commit_names_the_checkout():
+    assert re.fullmatch(r"[0-9a-f]{7,}(-dirty)?", datasheet.run_commit(ROOT))

@@ -9,6 +9,8 @@ On a fresh machine, two commands are needed:
     make          # build every view from source and run the sign-off
     make test     # the tests that CI runs: build, pytest, own checks and signoff run
 
+After a signoff run, `make datasheets` writes the one-page datasheet of every row cell to `doc/cells/` (section 5).
+
 Both install the Python packages of `requirements.txt` when they are missing. `.ci/run` installs them too and then calls `make test`.
 
 ## 2 Tools
@@ -32,13 +34,13 @@ The following table lists the top-level folders.
 
 | folder | contents |
 |---|---|
-| `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, own checks |
+| `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, datasheet generator, own checks |
 | `cells/` | CDL of every cell, written by hand |
 | `lef/` | committed LEF abstracts, written by `udtally/views/lef.py` |
 | `benches/` | SPICE benches that `signoff` runs on the extracted netlists |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
-| `doc/` | design review table and CI stage times |
+| `doc/` | cell datasheets, design review table and CI stage times |
 
 Generated layout goes to `build/` and is never committed. After a change to a generator, `make views` copies the rebuilt LEF into `lef/`, which `signoff` compares with the rebuilt one.
 
@@ -51,3 +53,15 @@ The project's own checks run in `make test` next to `signoff`.
 | `make check-rules` | the rule table against the values that the kit's KLayout DRC deck loads |
 | `make check-template` | every generated row cell against the row template |
 | `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification |
+
+## 5 Datasheets
+
+Each built cell has a one-page datasheet, `doc/cells/NAME.rst` with its layout picture `NAME.png`. Both are written by `python3 -m udtally.views.datasheet [cells]` (or `make datasheets`) and are committed, but never edited by hand. The function, pin and design text is written in `doc/cells/src/NAME.toml`, where a field such as `{MIM_SIDE}` takes its value from the cell module. The other parts are read from the following inputs, and a missing or unreadable input stops the generator.
+
+| part | input |
+|---|---|
+| size and picture | `build/gds/NAME.gds`, drawn by KLayout with `udtally/views/layout_picture.py` |
+| bench figures (cells without logic) | `build/signoff/udtally/spec/values.csv` of the last `signoff run signoff/udtally.toml`, limits from `signoff/` |
+| Liberty figures (logic cells) | `build/lib/udtally_tt.json` and `udtally_ss.json`, written by `python3 -m udtally.characterise` |
+
+Each datasheet names the command and the commit of the checkout that made its figures, with `-dirty` when tracked files other than the datasheets had changed. The generator cannot tell how old `values.csv` is, so `make signoff` must be run on the same checkout first.
