@@ -118,7 +118,7 @@ def test_liberty_table_text():
     summaries = datasheet.liberty_figures("sttl_engen", Inputs(liberty=str(CASE / "udtally_{corner}.json")))
     text = "\n".join(datasheet.liberty_section(summaries, "abc1234"))
     assert "``python3 -m udtally.characterise`` at commit abc1234" in text
-    assert "input slew of 100 ps and a load of 6 fF" in text
+    assert "at an input slew of 100 ps and a load of 6 fF" in text
     assert "* - Q to EO_B\n     - negative unate\n     - 30\n     - 60\n     - 25\n     - 50" in text
     assert "* - Q\n     - 2.5\n     - 5" in text
 

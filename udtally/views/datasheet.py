@@ -17,13 +17,13 @@ from pathlib import Path
 from udtally import template
 from udtally.views.lef import LefError, boundary, read_cell
 
-ROOT = Path(__file__).resolve().parents[2]
-CORNERS = ("tt", "ss")
-BENCH_RUN = "signoff run signoff/udtally.toml"
-LIBERTY_RUN = "python3 -m udtally.characterise"
+ROOT           = Path(__file__).resolve().parents[2]
+CORNERS        = ("tt", "ss")
+BENCH_RUN      = "signoff run signoff/udtally.toml"
+LIBERTY_RUN    = "python3 -m udtally.characterise"
 PICTURE_SCRIPT = "udtally/views/layout_picture.py"
-PICTURE_WIDTH = 600
-KLAYOUT = "klayout"
+PICTURE_WIDTH  = 600
+KLAYOUT        = "klayout"
 
 
 class DatasheetError(Exception):
@@ -34,13 +34,13 @@ class DatasheetError(Exception):
 class Inputs:
     """Where the generator reads and writes, relative to the checkout."""
 
-    root: Path = ROOT
-    sources: str = "doc/cells/src/{cell}.toml"
-    gds: str = "build/gds/{cell}.gds"
-    values: str = "build/signoff/udtally/spec/values.csv"
-    config: str = "signoff/udtally.toml"
-    liberty: str = "build/lib/udtally_{corner}.json"
-    out: str = "doc/cells"
+    root:    Path = ROOT
+    sources: str  = "doc/cells/src/{cell}.toml"
+    gds:     str  = "build/gds/{cell}.gds"
+    values:  str  = "build/signoff/udtally/spec/values.csv"
+    config:  str  = "signoff/udtally.toml"
+    liberty: str  = "build/lib/udtally_{corner}.json"
+    out:     str  = "doc/cells"
 
     def path(self, pattern, **fields):
         return Path(self.root) / pattern.format(**fields)
@@ -361,11 +361,11 @@ def liberty_section(summaries, run):
                         [[pin, *(figure(1000 * summary["capacitance"][pin], 3) for summary in summaries.values())]
                          for pin in first["capacitance"]])
 
-    lines += paragraphs(f"The delays at an input slew of {figure(1000 * first['slew_ns'], 3)} ps and a load of "
-                        f"{figure(1000 * first['load_pf'], 3)} fF, the middle point of the characterisation "
-                        f"grid, are given in the following table.")
-    header = ["Arc", "Sense", *(f"rise {corner} (ps)" for corner in summaries),
-              *(f"fall {corner} (ps)" for corner in summaries)]
+    lines += paragraphs(f"The delays to a rising and a falling output at an input slew of "
+                        f"{figure(1000 * first['slew_ns'], 3)} ps and a load of {figure(1000 * first['load_pf'], 3)} fF, "
+                        f"the middle point of the characterisation grid, are given in the following table.")
+    header = ["Arc", "Sense", *(f"Rise {corner} (ps)" for corner in summaries),
+              *(f"Fall {corner} (ps)" for corner in summaries)]
     rows = []
     for (source, target), arc in first["arcs"].items():
         rise = [figure(1000 * summary["arcs"][(source, target)]["cell_rise"], 3) for summary in summaries.values()]
