@@ -344,8 +344,8 @@ def bench_section(rows, corners, run):
 
 
 def wiring(corner):
-    parts = [f"{key} {corner[key]}" for key in ("res", "cap") if key in corner]
-    return ", ".join(parts) if parts else "kit default"
+    # signoff takes the typical resistor and MIM models where a corner names none
+    return ", ".join(f"{key} {corner.get(key, 'typ')}" for key in ("res", "cap"))
 
 
 def liberty_section(summaries, run):
