@@ -10,7 +10,7 @@ CELLS        = $(ROW_CELLS) cw_unit_row4
 LOGIC_CELLS  = sttl_engen sttl_join3
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check test clean
+.PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check datasheets test clean
 
 all: build check-template signoff hand-check
 
@@ -59,6 +59,14 @@ hand-check: signoff
 	@$(STAGE) $(PYTHON) -m udtally.checks.hand_check
 
 test: build check-template check-rules pytest signoff hand-check
+
+# ----------------------------------------------------------------------------
+# Datasheets
+# ----------------------------------------------------------------------------
+
+# Bench figures come from the last signoff run, so run make signoff first.
+datasheets: build
+	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS)
 
 clean:
 	rm -rf build

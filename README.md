@@ -1,6 +1,6 @@
 # udtally
 
-udtally is a (7,3) parallel counter macro, pop73, for IHP SG13G2, built in self-timed threshold logic from the library's own leaf cells. Every cell is generated in Python from a table of the kit's layout rules, drawn with gdstk on one row template, and signed off with the `signoff` command. The design is described in the architecture document of the project (revision 2).
+udtally is a (7,3) parallel counter macro, pop73, for IHP SG13G2, built in self-timed threshold logic from the library's own leaf cells. Every cell is generated in Python from a table of the kit's layout rules, drawn with gdstk on one row template, and signed off with the `signoff` command. The design is described in the architecture document of the project (revision 3).
 
 ## 1 Getting started
 
@@ -8,6 +8,8 @@ On a fresh machine, two commands are needed:
 
     make          # build every view from source and run the sign-off
     make test     # the tests that CI runs: build, pytest, own checks and signoff run
+
+After a signoff run, `make datasheets` writes the one-page datasheet of every row cell to `doc/cells/` (section 5).
 
 Both install the Python packages of `requirements.txt` when they are missing. `.ci/run` installs them too and then calls `make test`.
 
@@ -32,7 +34,7 @@ The following table lists the top-level folders.
 
 | folder | contents |
 |---|---|
-| `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, characteriser, own checks |
+| `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, characteriser, datasheet generator, own checks |
 | `cells/` | CDL of every cell, written by hand |
 | `lef/` | committed LEF abstracts, written by `udtally/views/lef.py` |
 | `lib/` | committed Liberty of the logic cells at tt and ss, written by `udtally/characterise` |
@@ -40,7 +42,7 @@ The following table lists the top-level folders.
 | `benches/` | SPICE benches that `signoff` runs on the extracted netlists, and a hand-written delay deck |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
-| `doc/` | design review table, CI stage times and characterisation |
+| `doc/` | cell datasheets, design review table, CI stage times and characterisation |
 
 Generated layout goes to `build/` and is never committed. After a change to a generator, `make views` copies the rebuilt LEF into `lef/`, which `signoff` compares with the rebuilt one. `make views` also characterises the logic cells again (`make characterise`) and copies the Liberty and Verilog into `lib/` and `verilog/`. The characterisation is described in `doc/characterisation.rst`.
 
@@ -54,3 +56,15 @@ The project's own checks run in `make test` next to `signoff`.
 | `make check-template` | every generated row cell against the row template |
 | `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification |
 | `make characterise` | ends with `udtally/checks/hand_delay.py`, a hand-written delay deck of sttl_engen against the tt Liberty |
+
+## 5 Datasheets
+
+Each built cell has a one-page datasheet, `doc/cells/NAME.rst` with its layout picture `NAME.png`. Both are written by `python3 -m udtally.views.datasheet [cells]` (or `make datasheets`) and are committed, but never edited by hand. The function, pin and design text is written in `doc/cells/src/NAME.toml`, where a field such as `{MIM_SIDE}` takes its value from the cell module. The other parts are read from the following inputs, and a missing or unreadable input stops the generator.
+
+| part | input |
+|---|---|
+| size and picture | `build/gds/NAME.gds`, drawn by KLayout with `udtally/views/layout_picture.py` |
+| bench figures (cells without logic) | `build/signoff/udtally/spec/values.csv` of the last `signoff run signoff/udtally.toml`, limits from `signoff/` |
+| Liberty figures (logic cells) | `build/lib/udtally_tt.json` and `udtally_ss.json`, written by `python3 -m udtally.characterise` |
+
+Each datasheet names the command and the commit of the checkout that made its figures, with `-dirty` when tracked files other than the datasheets had changed. The generator cannot tell how old `values.csv` is, so `make signoff` must be run on the same checkout first.
