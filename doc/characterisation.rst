@@ -29,7 +29,7 @@ The quantities are defined in the following table.
    * - leakage
      - VDD power at the DC operating point of each input state, with gmin at 1e-15 S; the cell's figure is the mean of the states
    * - Verilog path delay
-     - cell_rise and cell_fall at the typical point, 0.065 ns and 8 fF
+     - cell_rise and cell_fall at the middle point, 0.15 ns and 8 fF
 
 2 Grid
 ------
@@ -72,7 +72,7 @@ The interpolation error was measured by simulating every arc at the 23 points th
 3 Delays
 --------
 
-The following table gives the delays at the typical point (0.065 ns, 8 fF) of the committed libraries, in ps.
+The following table gives the delays at the middle point (0.15 ns, 8 fF) of the committed libraries, in ps. The Verilog models and the cell datasheets quote the same point.
 
 .. list-table::
    :header-rows: 1
@@ -85,68 +85,68 @@ The following table gives the delays at the typical point (0.065 ns, 8 fF) of th
      - ss fall
    * - sttl_engen
      - Q to EO_B
-     - 67.4
-     - 83.7
-     - 91.4
-     - 124.3
+     - 100.9
+     - 113.5
+     - 129.9
+     - 157.1
    * - sttl_engen
      - Q_B to EO_B
-     - 63.8
-     - 79.1
-     - 85.9
-     - 114.8
+     - 95.6
+     - 112.1
+     - 124.1
+     - 148.9
    * - sttl_engen
      - Q to EO
-     - 142.7
-     - 117.4
-     - 222.4
-     - 173.7
+     - 172.8
+     - 153.0
+     - 255.1
+     - 211.9
    * - sttl_engen
      - Q_B to EO
-     - 138.0
-     - 112.9
-     - 212.9
-     - 166.7
+     - 171.6
+     - 147.9
+     - 246.9
+     - 204.6
    * - sttl_join3
      - D1 to J
-     - 77.7
-     - 101.3
-     - 107.9
-     - 154.4
+     - 113.8
+     - 126.5
+     - 146.3
+     - 183.7
    * - sttl_join3
      - D2 to J
-     - 74.0
-     - 96.9
-     - 102.2
-     - 146.3
+     - 109.1
+     - 125.1
+     - 140.4
+     - 176.6
    * - sttl_join3
      - D3 to J
-     - 69.1
-     - 87.9
-     - 94.6
-     - 130.5
+     - 102.7
+     - 118.6
+     - 132.7
+     - 161.1
    * - sttl_join3
      - D1 to J_B
-     - 167.2
-     - 124.8
-     - 264.4
-     - 185.4
+     - 192.4
+     - 161.1
+     - 293.7
+     - 223.6
    * - sttl_join3
      - D2 to J_B
-     - 162.8
-     - 120.0
-     - 256.3
-     - 178.0
+     - 191.0
+     - 156.0
+     - 286.5
+     - 216.0
    * - sttl_join3
      - D3 to J_B
-     - 153.8
-     - 114.0
-     - 240.5
-     - 168.7
+     - 184.5
+     - 149.5
+     - 271.1
+     - 206.5
 
 4 Running
 ---------
 
-``make characterise`` extracts both cells, characterises them at every corner of the limits file, writes the Verilog models to ``build/verilog`` and runs the hand-written deck ``benches/engen_delay_hand.sp``. ``make views`` then copies the results into ``lib/`` and ``verilog/``. A corner takes 108 ngspice runs, each in its own folder under ``build/characterise/CORNER``, two at a time on one thread each. Both corners took 105 s on two cores.
+``make characterise`` extracts both cells, characterises them at every corner of the limits file, writes the Verilog models to ``build/verilog`` and runs the hand-written deck ``benches/engen_delay_hand.sp``. ``make views`` then copies the results into ``lib/`` and ``verilog/``. A corner takes 108 ngspice runs, each in its own folder under ``build/characterise/CORNER``, two at a time on one thread each. Both corners take about 110 s on two cores.
 
 The hand-written deck drives Q of sttl_engen with Q_B high, at 0.15 ns and 8 fF, and ``udtally/checks/hand_delay.py`` compares its Q to EO_B fall delay with cell_fall of the tt library. It must agree within 3 %, which separates cell_fall from cell_rise (100.9 ps against 113.5 ps at that point) and catches a factor of two. The run gave 113.45 ps in both.

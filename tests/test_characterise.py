@@ -258,7 +258,7 @@ def test_liberty_of_recorded_case_has_expected_groups():
     assert library.attributes["voltage_map"] == [["VDD", "1.2"], ["VSS", "0"]]
     assert library.one("operating_conditions").attributes["voltage"] == "1.2"
     assert liberty.index_of(library, liberty.DELAY_TEMPLATE, 1) == data["slews_ns"]
-    assert liberty.index_of(library, liberty.DELAY_TEMPLATE, 2) == data["loads_ff"]
+    assert liberty.index_of(library, liberty.DELAY_TEMPLATE, 2) == liberty.femtofarads(data["loads_pf"])
 
     cell = library.one("cell", "sttl_engen")
     assert float(cell.attributes["area"]) == pytest.approx(4.32 * 5.04)
@@ -280,7 +280,7 @@ def test_liberty_of_recorded_case_has_expected_groups():
             assert timing.attributes["timing_sense"] == sense
             for kind in liberty.TABLES:
                 rows = liberty.values_of(timing.one(kind))
-                assert len(rows) == len(data["slews_ns"]) and all(len(row) == len(data["loads_ff"]) for row in rows)
+                assert len(rows) == len(data["slews_ns"]) and all(len(row) == len(data["loads_pf"]) for row in rows)
         powers = pins[name].all("internal_power")
         assert len(powers) == 2 and all(power.all("rise_power") and power.all("fall_power") for power in powers)
 
@@ -290,7 +290,7 @@ def test_liberty_tables_hold_the_summary():
     library = liberty.read_text(liberty.library_text(data))
     pin = library.one("cell", "sttl_engen").one("pin", "EO_B")
     timing = next(timing for timing in pin.all("timing") if timing.attributes["related_pin"] == "Q")
-    arc = next(arc for arc in data["cells"]["sttl_engen"]["arcs"] if (arc["related"], arc["output"]) == ("Q", "EO_B"))
+    arc = next(arc for arc in data["cells"]["sttl_engen"]["arcs"] if (arc["from"], arc["to"]) == ("Q", "EO_B"))
     for written, stated in zip(liberty.values_of(timing.one("cell_fall")), arc["cell_fall"]):
         assert written == pytest.approx(stated, rel=1e-5)
 
@@ -310,22 +310,22 @@ def test_specify_delays_come_from_the_tt_table(tmp_path):
     data = recorded_summary()
     library_path = liberty.write_library(data, tmp_path / "udtally_tt.lib")
     text = verilog.module_text("sttl_engen", library_path, liberty.read_library(library_path))
-    i, j = measure.TYPICAL_POINT
+    i, j = measure.MIDDLE_POINT
     paths = {(related, output): (float(rise), float(fall)) for related, output, rise, fall in
              re.findall(r"\((\w+) => (\w+)\)\s*= \(([\d.]+), ([\d.]+)\);", text)}
     assert len(paths) == 4
     for arc in data["cells"]["sttl_engen"]["arcs"]:
-        rise, fall = paths[arc["related"], arc["output"]]
+        rise, fall = paths[arc["from"], arc["to"]]
         assert rise == pytest.approx(arc["cell_rise"][i][j], abs=5e-4)
         assert fall == pytest.approx(arc["cell_fall"][i][j], abs=5e-4)
-    assert f"slew {data['slews_ns'][i]:g} ns and load {data['loads_ff'][j]:g} fF" in text
+    assert "slew 0.15 ns and load 8 fF" in text
     assert "assign EO_B = ~(Q & Q_B);" in text and "inout  T;" in text
 
 
 def test_specify_delay_follows_a_changed_table(tmp_path):
     data = recorded_summary()
-    i, j = measure.TYPICAL_POINT
-    arc = next(arc for arc in data["cells"]["sttl_engen"]["arcs"] if (arc["related"], arc["output"]) == ("Q", "EO"))
+    i, j = measure.MIDDLE_POINT
+    arc = next(arc for arc in data["cells"]["sttl_engen"]["arcs"] if (arc["from"], arc["to"]) == ("Q", "EO"))
     arc["cell_rise"][i][j] = 0.4321
     library_path = liberty.write_library(data, tmp_path / "udtally_tt.lib")
     text = verilog.module_text("sttl_engen", library_path, liberty.read_library(library_path))
@@ -349,6 +349,15 @@ def test_hand_deck_sits_on_a_grid_point():
     params = hand_delay.deck_params(ROOT / hand_delay.DECK)
     assert any(params["slew"] * 1e9 == pytest.approx(slew) for slew in measure.SLEWS_NS)
     assert any(params["load"] * 1e15 == pytest.approx(load) for load in measure.LOADS_FF)
+
+
+def test_summary_keeps_the_datasheet_layout():
+    data = recorded_summary()
+    cell = data["cells"]["sttl_engen"]
+    assert data["loads_pf"] == [0.002, 0.008, 0.03]
+    assert set(cell["capacitance_pf"]) == {"Q", "Q_B", "T"}
+    assert set(cell["leakage_nw"]) == {"!Q & !Q_B", "!Q & Q_B", "Q & !Q_B", "Q & Q_B"}
+    assert {(arc["from"], arc["to"]) for arc in cell["arcs"]} == {("Q", "EO_B"), ("Q_B", "EO_B"), ("Q", "EO"), ("Q_B", "EO")}
 
 
 def test_hand_deck_agrees_with_recorded_liberty(tmp_path):

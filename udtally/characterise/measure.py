@@ -15,11 +15,12 @@ from udtally.characterise.simulate import SETTLED, Cell, Run, edge_deck, leakage
 
 # Input slew (20 to 80 %) and output load. Delay is curved in the slew, so
 # the slew axis takes four points; doc/characterisation.rst gives the
-# interpolation error. Every output carries the same load. The typical point
-# (0.065 ns, 8 fF) is the grid point nearest the macro's own edges and loads.
-SLEWS_NS      = (0.02, 0.065, 0.15, 0.30)
-LOADS_FF      = (2.0, 8.0, 30.0)
-TYPICAL_POINT = (1, 1)
+# interpolation error. Every output carries the same load. The middle point
+# (0.15 ns, 8 fF) is the one that the Verilog models and the datasheets quote.
+SLEWS_NS         = (0.02, 0.065, 0.15, 0.30)
+LOADS_FF         = (2.0, 8.0, 30.0)
+MIDDLE_POINT     = (len(SLEWS_NS) // 2, len(LOADS_FF) // 2)
+CAPACITANCE_SLEW = 1        # pin capacitance is taken here, at the lightest load
 
 
 class CharacteriseError(Exception):
@@ -143,7 +144,7 @@ class Plan:
             return
         low = tuple((pin, 0) for pin in self.cell.inputs)
         for pin in self.cell.passive:
-            run = self.edge_run(pin, low, self.slews[TYPICAL_POINT[0]], self.loads[0], f"{pin}.passive")
+            run = self.edge_run(pin, low, self.slews[CAPACITANCE_SLEW], self.loads[0], f"{pin}.passive")
             self.passive[pin] = run
             yield run
         self.states = list(states(self.cell.inputs))
@@ -208,14 +209,16 @@ class Plan:
             "width_um":   self.width,
             "height_um":  self.height,
             "area_um2":   round(self.width * self.height, 6),
-            "capacitance_ff": {},
+            "capacitance_pf": {},
+            "rise_capacitance_pf": {},
+            "fall_capacitance_pf": {},
             "arcs":       [],
             "input_energy": [],
         }
 
         # delay, slew and energy tables
         for arc in self.arcs:
-            entry = {"related": arc.related, "output": arc.output, "sense": arc.sense,
+            entry = {"from": arc.related, "to": arc.output, "sense": arc.sense,
                      "side_states": [dict(side) for side in arc.sides]}
             for moves in ("rise", "fall"):
                 delays, slews, energies = ([[None] * len(self.loads) for _ in self.slews] for _ in range(3))
@@ -234,24 +237,27 @@ class Plan:
 
         # input energy where no output switches
         for (pin, side, i), run in self.quiet.items():
-            found = next((item for item in figures["input_energy"] if (item["pin"], item["when"]) == (pin, dict(side))), None)
+            found = next((item for item in figures["input_energy"] if (item["pin"], item["when"]) == (pin, liberty_when(dict(side)))), None)
             if not found:
-                found = {"pin": pin, "when": dict(side), "rise_fj": [None] * len(self.slews), "fall_fj": [None] * len(self.slews)}
+                found = {"pin": pin, "when": liberty_when(dict(side)),
+                         "rise_fj": [None] * len(self.slews), "fall_fj": [None] * len(self.slews)}
                 figures["input_energy"].append(found)
             for edge in ("rise", "fall"):
                 found[f"{edge}_fj"][i] = self.edge(run, edge)["energy"] * 1e15
 
         # pin capacitance, charge over swing
         for pin in self.cell.inputs + self.cell.passive:
-            runs = [run for (name, _, i, j), run in self.edges.items() if name == pin and (i, j) == (TYPICAL_POINT[0], 0)]
-            runs += [run for (name, _, i), run in self.quiet.items() if name == pin and i == TYPICAL_POINT[0]]
+            runs = [run for (name, _, i, j), run in self.edges.items() if name == pin and (i, j) == (CAPACITANCE_SLEW, 0)]
+            runs += [run for (name, _, i), run in self.quiet.items() if name == pin and i == CAPACITANCE_SLEW]
             runs += [self.passive[pin]] if pin in self.passive else []
             charges = {edge: [abs(self.edge(run, edge)["charge"]) for run in runs] for edge in ("rise", "fall")}
-            rise, fall = (sum(values) / len(values) / vdd * 1e15 for values in charges.values())
-            figures["capacitance_ff"][pin] = {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
+            rise, fall = (sum(values) / len(values) / vdd * 1e12 for values in charges.values())
+            figures["capacitance_pf"][pin] = (rise + fall) / 2
+            figures["rise_capacitance_pf"][pin] = rise
+            figures["fall_capacitance_pf"][pin] = fall
 
         # leakage
-        figures["leakage_pw"] = []
+        figures["leakage_nw"] = {}
         values = self.leakage.values
         for at, levels in enumerate(self.states):
             for output in self.cell.outputs:
@@ -259,7 +265,6 @@ class Plan:
                 if abs(volts - self.level(output, levels) * vdd) > SETTLED * vdd:
                     raise CharacteriseError(f"{self.leakage.label}, {liberty_when(levels)}: {output} is at {volts:.3g} V "
                                             f"in {self.leakage.folder}")
-            figures["leakage_pw"].append({"state": levels, "value": values[f"leakage_{at}"] * 1e12})
-        leakages = [item["value"] for item in figures["leakage_pw"]]
-        figures["cell_leakage_pw"] = sum(leakages) / len(leakages)
+            figures["leakage_nw"][liberty_when(levels)] = values[f"leakage_{at}"] * 1e9
+        figures["cell_leakage_nw"] = sum(figures["leakage_nw"].values()) / len(figures["leakage_nw"])
         return figures

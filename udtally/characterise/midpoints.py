@@ -8,6 +8,7 @@ from bisect import bisect_right
 from pathlib import Path
 
 from udtally.characterise.corners import CornerError, corner
+from udtally.characterise.liberty import femtofarads
 from udtally.characterise.logic import LogicError
 from udtally.characterise.measure import CharacteriseError, Plan, logic_cells
 from udtally.characterise.simulate import SimulationError, execute_all
@@ -40,7 +41,7 @@ def errors(plan, cell, slews, loads):
     """[(arc, kind, moves, slew, load, table ns, ngspice ns)] at every point off the grid."""
     rows = []
     for arc in plan.arcs:
-        entry = next(item for item in cell["arcs"] if (item["related"], item["output"]) == (arc.related, arc.output))
+        entry = next(item for item in cell["arcs"] if (item["from"], item["to"]) == (arc.related, arc.output))
         for moves in ("rise", "fall"):
             for i, j in plan.points:
                 found = plan.worst(arc, moves, i, j)
@@ -65,7 +66,7 @@ def main(argv=None):
     try:
         where = corner(options.corner)
         data = read_summary(options.lib / f"udtally_{where.name}.json")
-        slews, loads = data["slews_ns"], data["loads_ff"]
+        slews, loads = data["slews_ns"], femtofarads(data["loads_pf"])
         plans = []
         for name in options.cells or logic_cells():
             plan = Plan(name, where, options.build, options.build / "characterise" / "midpoints",

@@ -10,38 +10,41 @@ from pathlib import Path
 # ----------------------------------------------------------------------------
 
 # Top level
-#   library            Liberty library name (udtally_tt)
-#   corner, process    corner and transistor process of the limits file
-#   vdd, temp          V and C
-#   slews_ns           input slew index, 20 to 80 %
-#   loads_ff           output load index; every output carries it
-#   cells              {cell name: cell}
+#   library              Liberty library name (udtally_tt)
+#   corner, process      corner and transistor process of the limits file
+#   vdd, temp            V and C
+#   slews_ns             input slew index, 20 to 80 %
+#   loads_pf             output load index; every output carries it
+#   cells                {cell name: cell}
 #
 # Cell
-#   netlist            the netlist that was simulated
+#   netlist              the netlist that was simulated
 #   width_um, height_um, area_um2
-#   pins               {pin: [direction, use]} as the cell module states them
-#   functions          {output: Liberty function}
-#   capacitance_ff     {pin: {rise, fall, mean}}, charge over swing
-#   arcs               list of arcs, below
-#   input_energy       list of {pin, when, rise_fj, fall_fj}: energy per input edge
-#                      over slews_ns, in a side state (when) that toggles no output
-#   leakage_pw         list of {state, value}, state as {input: 0 or 1}
-#   cell_leakage_pw    mean of the states
+#   pins                 {pin: [direction, use]} as the cell module states them
+#   functions            {output: Liberty function}
+#   capacitance_pf       {pin: mean of rise and fall}, charge over swing
+#   rise_capacitance_pf, fall_capacitance_pf
+#                        {pin: value} of the input's rising and falling edges
+#   arcs                 list of arcs, below
+#   input_energy         list of {pin, when, rise_fj, fall_fj}: energy per input
+#                        edge over slews_ns, in a side state that toggles no output
+#   leakage_nw           {Liberty condition of an input state: leakage}
+#   cell_leakage_nw      mean of the states
 #
 # Arc
-#   related, output, sense      input, output and timing_sense
-#   side_states                 list of {input: level} in which related toggles output
-#   cell_rise, cell_fall        ns, rows over slews_ns, columns over loads_ff,
-#   rise_transition,            each entry from the slowest side state
+#   from, to, sense      input, output and timing_sense
+#   side_states          list of {input: level} in which the input toggles the output
+#   cell_rise,           ns, rows over slews_ns and columns over loads_pf, each
+#   cell_fall,           entry from the slowest side state
+#   rise_transition,
 #   fall_transition
-#   rise_energy_fj,             energy of the edges on which the output rises or
-#   fall_energy_fj              falls: from the supplies, less leakage over the
-#                               window and C V2 of every load that was charged,
-#                               shared equally by the outputs that switched
+#   rise_energy_fj,      energy of the edges on which the output rises or falls:
+#   fall_energy_fj       from the supplies, less leakage over the window and C V2
+#                        of every load that was charged, shared equally by the
+#                        outputs that switched
 
 
-def summary(corner, slews, loads, cells):
+def summary(corner, slews, loads_ff, cells):
     return {
         "library":  f"udtally_{corner.name}",
         "corner":   corner.name,
@@ -49,7 +52,7 @@ def summary(corner, slews, loads, cells):
         "vdd":      corner.vdd,
         "temp":     corner.temp,
         "slews_ns": list(slews),
-        "loads_ff": list(loads),
+        "loads_pf": [round(load / 1000, 9) for load in loads_ff],
         "cells":    cells,
     }
 

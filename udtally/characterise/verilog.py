@@ -8,7 +8,7 @@ from pathlib import Path
 
 from udtally.characterise.liberty import DELAY_TEMPLATE, LibertyError, index_of, read_library, values_of
 from udtally.characterise.logic import LogicError, parse
-from udtally.characterise.measure import TYPICAL_POINT, CharacteriseError, cell_module, logic_cells
+from udtally.characterise.measure import MIDDLE_POINT, CharacteriseError, cell_module, logic_cells
 
 LIBRARY = Path("build/lib/udtally_tt.lib")
 OPERATORS = {"and": "&", "or": "|", "xor": "^"}
@@ -37,7 +37,7 @@ def expression(tree, inner=False):
     return f"({text})" if inner else text
 
 
-def path_delays(library, name, point=TYPICAL_POINT):
+def path_delays(library, name, point=MIDDLE_POINT):
     """{(related, output): (rise, fall)} in ns at one grid point of the cell's delay tables."""
     cell = library.one("cell", name)
     found = {}
@@ -58,7 +58,7 @@ def path_delays(library, name, point=TYPICAL_POINT):
     return found
 
 
-def module_text(name, library_path, library, point=TYPICAL_POINT):
+def module_text(name, library_path, library, point=MIDDLE_POINT):
     module = cell_module(name)
     slew = index_of(library, DELAY_TEMPLATE, 1)[point[0]]
     load = index_of(library, DELAY_TEMPLATE, 2)[point[1]]
