@@ -52,7 +52,7 @@ check-rules: deps
 pytest: deps
 	@$(STAGE) $(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build characterise
 	@$(STAGE) $(SIGNOFF) run signoff/udtally.toml
 
 hand-check: signoff
