@@ -26,10 +26,10 @@ build: deps
 	@$(STAGE) $(PYTHON) -m udtally.build $(CELLS)
 
 extract: build
-	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(LOGIC_CELLS)
+	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(ROW_CELLS)
 
 characterise: extract
-	@$(STAGE) { $(PYTHON) -m udtally.characterise --jobs 2 $(LOGIC_CELLS) && \
+	@$(STAGE) { $(PYTHON) -m udtally.characterise --jobs 2 $(ROW_CELLS) && \
 	    $(PYTHON) -m udtally.characterise.verilog $(LOGIC_CELLS) && \
 	    $(PYTHON) -m udtally.checks.hand_delay; }
 

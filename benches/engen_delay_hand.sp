@@ -14,15 +14,15 @@
 
 .include ../build/extracted/sttl_engen.spice
 
-* slew is 20 to 80 % of the swing. EO carries the same load as EO_B, as in
-* the Liberty tables.
+* slew is 20 to 80 % of the swing. EO carries the same load as EO_B, and T
+* sits at the T bias of the macro, as in the Liberty runs.
 .param vdd  = 1.2
 .param slew = 150p
 .param load = 8f
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vt   t   0 0
+vt   t   0 {0.75 * vdd}
 vq_b q_b 0 {vdd}
 vq   q   0 pwl(0 0 1n 0 {1n + slew / 0.6} {vdd})
 ceo_b eo_b 0 {load}

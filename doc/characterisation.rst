@@ -4,9 +4,41 @@ Characterisation
 1 Method
 --------
 
-The logic cells sttl_engen and sttl_join3 are characterised by ``udtally/characterise`` from the netlists that ``signoff extract`` writes to ``build/extracted``. The device models, supply and temperature of each corner are read from ``signoff/udtally.limits.toml``, so the decks load the same model sections as those of ``signoff``. Each corner gives one Liberty library holding every logic cell, and a JSON summary for the datasheet beside it. The committed copies are ``lib/udtally_tt.lib`` and ``lib/udtally_ss.lib``.
+The row cells cw_unit, fn_reset, sttl_engen and sttl_join3 are characterised by ``udtally/characterise`` from the netlists that ``signoff extract`` writes to ``build/extracted``. The device models, supply and temperature of each corner are read from ``signoff/udtally.limits.toml``, so the decks load the same model sections as those of ``signoff``. Each corner gives one Liberty library holding every row cell, and a JSON summary for the datasheet beside it. The committed copies are ``lib/udtally_tt.lib`` and ``lib/udtally_ss.lib``. The test row cw_unit_row4 is no library cell and is not characterised.
 
-The arcs follow from the functions in the cell modules. For each input and output, every state of the other inputs in which the input toggles the output is simulated, and each table entry is that of the slowest of these side states. In a run, the input rises and then falls as a straight ramp, the other inputs are held at the side state, and every output carries the table's load. T is held at 0 V. ``signoff`` leaves T open, but its coupling to either output is below 0.03 fF in the extracted netlists.
+T and the floating nodes N are held at 0.75·VDD (0.9 V at tt and 0.81 V at ss), the T bias of the macro, in every run that does not ramp them. The logic cells of the sign-off configuration must be given the same level, ``bias = {T = "0.75 * vdd"}``, so that ``signoff`` compares leakage at the same operating point. With T left open, its arcs check did not compare leakage in the states that the DC operating point loses.
+
+The arcs of the logic cells follow from the functions in the cell modules. For each input and output, every state of the other inputs in which the input toggles the output is simulated, and each table entry is that of the slowest of these side states. In a run, the input rises and then falls as a straight ramp, the other inputs are held at the side state, and every output carries the table's load.
+
+cw_unit and fn_reset have no function, and ``signoff`` judges them by their benches. Their Liberty cells give the area, the power pins, the direction of every signal pin, a capacitance for every signal pin and the leakage in each legal input state, with no timing and no function. They are marked ``dont_use`` and ``dont_touch`` because they are analog, and synthesis and resizing must never pick or change them. OpenSTA and Yosys read both libraries with no warning. An input X and an input X_B are taken as a complementary pair, which ramp in opposite directions together and are complementary in every legal state. The runs of these cells are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Cell
+     - Ramped pin
+     - Other signal pins
+   * - cw_unit
+     - P
+     - N and T at 0.75·VDD
+   * - cw_unit
+     - N, T
+     - P low, the other of N and T at 0.75·VDD
+   * - cw_unit
+     - leakage
+     - P low and P high, N and T at 0.75·VDD
+   * - fn_reset
+     - R, R_B
+     - the other of R and R_B ramps the opposite way, so the switch opens and closes as in the macro, N and T at 0.75·VDD
+   * - fn_reset
+     - N, T
+     - R low and R_B high, the other of N and T at 0.75·VDD
+   * - fn_reset
+     - leakage
+     - closed (R high, R_B low) and open (R low, R_B high), N and T at 0.75·VDD
+
+N and T of fn_reset are ramped with the switch open. A closed switch would conduct to the other held pin, and the charge would then not be that of a capacitance.
 
 The quantities are defined in the following table.
 
@@ -19,15 +51,17 @@ The quantities are defined in the following table.
    * - delay
      - input at 50 % to output at 50 % of the swing
    * - slew
-     - 20 % to 80 % of the swing, for the input ramp and the output alike; the ramp lasts slew / 0.6
+     - 20 % to 80 % of the swing, for the input ramp and the output alike. The ramp lasts slew / 0.6.
    * - output energy
      - energy from VDD in a window from 0.1 ns before the ramp to 3 ns after it, less the standing current at the window's end over the window, less C·V² of each load that the edge charged. An edge that switches both outputs gives half to each.
    * - input energy
      - as the output energy, in each side state where the input toggles no output, over slew only
    * - pin capacitance
-     - charge from the input source, less its standing current, over the swing; mean of the runs at 0.065 ns and 2 fF
-   * - leakage
-     - VDD power at the DC operating point of each input state, with gmin at 1e-15 S; the cell's figure is the mean of the states
+     - charge from the pin's source over the window, less its standing current, over the full swing from 0 to VDD. A logic cell takes the mean of its runs at 0.065 ns and 2 fF, and a cell without logic its one run at 0.065 ns.
+   * - leakage, logic cells
+     - power from VDD at the DC operating point of each input state, with gmin at 1e-15 S. The cell's figure is the mean of the states.
+   * - leakage, cells without logic
+     - as for the logic cells, but the power delivered by every source (VDD, the inputs, N and T) is counted. The gate current of the closed switch flows from N and T into R_B and never reaches VDD.
    * - Verilog path delay
      - cell_rise and cell_fall at the middle point, 0.15 ns and 8 fF
 
@@ -144,9 +178,80 @@ The following table gives the delays at the middle point (0.15 ns, 8 fF) of the 
      - 271.1
      - 206.5
 
-4 Running
+4 Cells without logic
+---------------------
+
+The pin capacitances of the committed libraries are given in the following table, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - tt
+     - ss
+   * - cw_unit
+     - P
+     - 14.18
+     - 15.39
+   * - cw_unit
+     - N
+     - 13.75
+     - 14.96
+   * - cw_unit
+     - T
+     - 0.64
+     - 0.64
+   * - fn_reset
+     - R
+     - 6.95
+     - 6.86
+   * - fn_reset
+     - R_B
+     - 17.52
+     - 16.75
+   * - fn_reset
+     - N
+     - 22.67
+     - 23.15
+   * - fn_reset
+     - T
+     - 23.67
+     - 24.22
+
+The P capacitance of cw_unit was compared with unit_ff of the bench cw_unit_ac, which ``signoff`` ran on the same extracted netlist and which gave 13.13 fF at tt and 14.34 fF at ss. The bench takes the current into N alone, whereas the Liberty figure also holds the plate's capacitance to the substrate (0.73 fF to VSS), to VDD (0.14 fF) and to T (0.19 fF) in the extracted netlist. These add up to 1.06 fF, and the Liberty figure is larger than the bench figure by 1.05 fF at both corners.
+
+The leakage of the committed libraries is given in the following table, in pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - State
+     - tt
+     - ss
+   * - cw_unit
+     - ``!P``
+     - 0
+     - 0
+   * - cw_unit
+     - ``P``
+     - 0
+     - 0
+   * - fn_reset
+     - ``!R & R_B`` (open)
+     - 2.63
+     - 271
+   * - fn_reset
+     - ``R & !R_B`` (closed)
+     - 81.2
+     - 293
+
+The extracted tile has no DC path, so ngspice gives a leakage of exactly 0 in both states. Of the 81 pW of the closed switch at tt, 0.27 pW is drawn from VDD and almost all the rest is the gate current from N and T into R_B.
+
+5 Running
 ---------
 
-``make characterise`` extracts both cells, characterises them at every corner of the limits file, writes the Verilog models to ``build/verilog`` and runs the hand-written deck ``benches/engen_delay_hand.sp``. ``make views`` then copies the results into ``lib/`` and ``verilog/``. A corner takes 108 ngspice runs, each in its own folder under ``build/characterise/CORNER``, two at a time on one thread each. Both corners take about 110 s on two cores.
+``make characterise`` extracts the row cells, characterises them at every corner of the limits file, writes the Verilog models of the logic cells to ``build/verilog`` and runs the hand-written deck ``benches/engen_delay_hand.sp``. ``make views`` then copies the results into ``lib/`` and ``verilog/``. A corner takes 117 ngspice runs, each in its own folder under ``build/characterise/CORNER``, two at a time on one thread each. Nine of them are runs of the cells without logic. On two cores shared with other work, tt took 66 s and ss took 60 s, and the whole target took 129 s.
 
-The hand-written deck drives Q of sttl_engen with Q_B high, at 0.15 ns and 8 fF, and ``udtally/checks/hand_delay.py`` compares its Q to EO_B fall delay with cell_fall of the tt library. It must agree within 3 %, which separates cell_fall from cell_rise (100.9 ps against 113.5 ps at that point) and catches a factor of two. The run gave 113.45 ps in both.
+The hand-written deck drives Q of sttl_engen with Q_B high and T at 0.75·VDD, at 0.15 ns and 8 fF, and ``udtally/checks/hand_delay.py`` compares its Q to EO_B fall delay with cell_fall of the tt library. It must agree within 3 %, which separates cell_fall from cell_rise (100.9 ps against 113.5 ps at that point) and catches a factor of two. The run gave 113.45 ps in both.

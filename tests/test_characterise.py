@@ -22,13 +22,13 @@ EDGE_RUN = "Q.1.s1l1"
 # Helpers
 # ----------------------------------------------------------------------------
 
-def build_folder(tmp_path):
-    """A build folder holding the extracted netlist and the committed LEF of sttl_engen."""
+def build_folder(tmp_path, cell="sttl_engen"):
+    """A build folder holding the extracted netlist and the committed LEF of the cell."""
     build = tmp_path / "build"
-    (build / "extracted").mkdir(parents=True)
-    (build / "lef").mkdir()
-    shutil.copy(FIXTURES / "sttl_engen.spice", build / "extracted")
-    shutil.copy(ROOT / "lef" / "sttl_engen.lef", build / "lef")
+    (build / "extracted").mkdir(parents=True, exist_ok=True)
+    (build / "lef").mkdir(exist_ok=True)
+    shutil.copy(FIXTURES / f"{cell}.spice", build / "extracted")
+    shutil.copy(ROOT / "lef" / f"{cell}.lef", build / "lef")
     return build
 
 
@@ -46,8 +46,14 @@ def recorded_run(run, log="engen_q_edge.log", text=None):
     return run
 
 
-def recorded_summary():
-    return json.loads((RECORDED / "engen_tt.json").read_text())
+def recorded_summary(case="engen_tt.json"):
+    return json.loads((RECORDED / case).read_text())
+
+
+def tile_plan(tmp_path):
+    plan = measure.plan_of("cw_unit", corners.corner("tt"), build_folder(tmp_path, "cw_unit"), tmp_path / "runs")
+    runs = {run.folder.name: run for run in plan.runs()}
+    return plan, runs
 
 
 # ----------------------------------------------------------------------------
@@ -242,6 +248,104 @@ def test_one_edge_run_in_ngspice(tmp_path):
     recorded = simulate.read_log(RECORDED / "engen_q_edge.log", run.measures, "recorded")
     assert run.values["delay_eo_b_rise"] == pytest.approx(recorded["delay_eo_b_rise"], rel=1e-3)
     assert (run.folder / ".spiceinit").read_text().startswith("set num_threads=1\n")
+
+
+def test_t_is_held_at_the_bias(tmp_path):
+    _, runs = engen_plan(tmp_path)
+    assert "\nvt t 0 0.9\n" in runs[EDGE_RUN].deck
+    assert "\nvs0_t s0_t 0 0.9\n" in runs["leakage"].deck
+    assert "\nvt t 0 pwl(" in runs["T.passive"].deck
+
+
+# ----------------------------------------------------------------------------
+# Cells without logic
+# ----------------------------------------------------------------------------
+
+def test_legal_states_keep_pairs_complementary():
+    assert measure.legal_states(["R", "R_B"]) == [{"R": 0, "R_B": 1}, {"R": 1, "R_B": 0}]
+    assert measure.legal_states(["P"]) == [{"P": 0}, {"P": 1}]
+    assert measure.complement("R_B", ["R", "R_B"]) == "R" and measure.complement("P", ["P"]) is None
+
+
+def test_tile_runs_hold_n_and_t_at_the_bias(tmp_path):
+    plan, runs = tile_plan(tmp_path)
+    assert isinstance(plan, measure.AnalogPlan) and plan.arcs == []
+    assert set(runs) == {"P.ramp", "N.ramp", "T.ramp", "leakage"}
+    deck = runs["P.ramp"].deck
+    assert "\nvn n 0 0.9\n" in deck and "\nvt t 0 0.9\n" in deck and "\nvp p 0 pwl(" in deck
+    assert "\nvp p 0 0\n" in runs["N.ramp"].deck
+    assert "let leakage_1 = -(1.2 * i(vs1_vdd) + 1.2 * i(vs1_p) + 0.9 * i(vs1_n) + 0.9 * i(vs1_t))" in runs["leakage"].deck
+
+
+def test_recorded_tile_ramp_gives_charge_over_swing(tmp_path):
+    plan, runs = tile_plan(tmp_path)
+    run = recorded_run(runs["P.ramp"], log="cw_unit_p_ramp.log")
+    span = run.timing["rise"]["closes"] - run.timing["rise"]["opens"]
+    rise, fall = plan.capacitance(run)
+    assert rise == pytest.approx((1.70204e-14 - 1.843144e-18 * span) / 1.2 * 1e12, rel=1e-6)
+    assert rise == pytest.approx(0.0141837, rel=1e-5) and fall == pytest.approx(0.0141835, rel=1e-5)
+
+
+def test_recorded_tile_leakage(tmp_path):
+    _, runs = tile_plan(tmp_path)
+    recorded_run(runs["leakage"], log="cw_unit_leakage.log")
+    assert runs["leakage"].values == {"leakage_0": 0.0, "leakage_1": 0.0}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("charge_p_rise       =   -1.70204e-14", "charge_p_rise       =   -1.70x204e-14", "charge_p_rise reads '-1.70x204e-14'"),
+    ("current_p_fall      =  -7.589415e-19", "current_p_fall      =  inf", "current_p_fall is inf"),
+    ("charge_p_fall       =   1.70202e-14 ", "", "no value of charge_p_fall"),
+    ("No. of Data Rows", "Error: no such vector p", "ngspice reports"),
+])
+def test_garbled_tile_ramp_fails(tmp_path, old, new, message):
+    _, runs = tile_plan(tmp_path)
+    text = (RECORDED / "cw_unit_p_ramp.log").read_text()
+    assert old in text
+    with pytest.raises(simulate.SimulationError, match=rf"cw_unit at tt, P ramp with N=0.9 V, T=0.9 V, .*{message}"):
+        recorded_run(runs["P.ramp"], text=text.replace(old, new))
+
+
+def test_missing_tile_ramp_output_fails(tmp_path):
+    _, runs = tile_plan(tmp_path)
+    run = runs["P.ramp"]
+    with pytest.raises(simulate.SimulationError, match=r"cw_unit at tt, P ramp .*: no ngspice output .*P\.ramp/run\.log"):
+        simulate.read_log(run.folder / "run.log", run.measures, run.label)
+
+
+def test_logic_cell_is_no_analog_cell(tmp_path):
+    with pytest.raises(measure.CharacteriseError, match="sttl_engen states FUNCTIONS"):
+        measure.AnalogPlan("sttl_engen", corners.corner("tt"), build_folder(tmp_path), tmp_path / "runs")
+
+
+def test_liberty_of_cells_without_logic():
+    data = recorded_summary("analog_tt.json")
+    text = liberty.library_text(data)
+    library = liberty.read_text(text)
+    for name, inputs, states in (("cw_unit", {"P"}, {"!P", "P"}), ("fn_reset", {"R", "R_B"}, {"!R & R_B", "R & !R_B"})):
+        cell = library.one("cell", name)
+        stated = data["cells"][name]
+        assert cell.attributes["dont_use"] == "true" and cell.attributes["dont_touch"] == "true"
+        assert float(cell.attributes["area"]) == pytest.approx(stated["area_um2"])
+        assert {pin.names[0] for pin in cell.all("pg_pin")} == {"VDD", "VSS"}
+        pins = {pin.names[0]: pin for pin in cell.all("pin")}
+        assert set(pins) == inputs | {"N", "T"}
+        for pin_name, pin in pins.items():
+            assert pin.attributes["direction"] == ("input" if pin_name in inputs else "inout")
+            assert float(pin.attributes["capacitance"]) == pytest.approx(stated["capacitance_pf"][pin_name] * 1000, rel=1e-5)
+            assert not pin.all("timing") and not pin.all("internal_power") and "function" not in pin.attributes
+        leakages = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.all("leakage_power")}
+        assert set(leakages) == states
+        assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(sum(leakages.values()) / 2, rel=1e-5)
+    assert not re.search(r"\btiming\s*\(|\bfunction\s*:", text)
+    assert "/* cw_unit is analog" in text
+
+
+def test_summary_of_cells_without_logic():
+    cell = recorded_summary("analog_tt.json")["cells"]["fn_reset"]
+    assert cell["functions"] == {} and "arcs" not in cell
+    assert set(cell["capacitance_pf"]) == {"R", "R_B", "N", "T"} and cell["held_v"] == {"N": 0.9, "T": 0.9}
+    assert set(cell["leakage_nw"]) == {"!R & R_B", "R & !R_B"}
 
 
 # ----------------------------------------------------------------------------

@@ -1,3 +1,3 @@
 # ============================================================================
-# __init__.py   Liberty characterisation of the logic cells
+# __init__.py   Liberty characterisation of the row cells
 # ============================================================================

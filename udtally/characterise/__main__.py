@@ -1,5 +1,5 @@
 # ============================================================================
-# __main__.py   characterise the logic cells into Liberty
+# __main__.py   characterise the row cells into Liberty
 # ============================================================================
 
 import argparse
@@ -10,14 +10,14 @@ from pathlib import Path
 from udtally.characterise.corners import CornerError, corner, read_corners
 from udtally.characterise.liberty import write_library
 from udtally.characterise.logic import LogicError
-from udtally.characterise.measure import LOADS_FF, SLEWS_NS, CharacteriseError, Plan, logic_cells
+from udtally.characterise.measure import LOADS_FF, SLEWS_NS, CharacteriseError, plan_of
 from udtally.characterise.simulate import SimulationError, execute_all
 from udtally.characterise.summary import summary, write_summary
 
 
 def characterise(corner_name, names, jobs, out, build):
     where = corner(corner_name)
-    plans = [Plan(name, where, build, Path(build) / "characterise") for name in names]
+    plans = [plan_of(name, where, build, Path(build) / "characterise") for name in names]
     runs = [run for plan in plans for run in plan.runs()]
     started = time.monotonic()
     execute_all(runs, jobs)
@@ -35,8 +35,8 @@ def characterise(corner_name, names, jobs, out, build):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m udtally.characterise",
-                                     description="Characterise the logic cells from their extracted netlists.")
-    parser.add_argument("cells", nargs="*", help="cells (default: every cell module with FUNCTIONS)")
+                                     description="Characterise library cells from their extracted netlists.")
+    parser.add_argument("cells", nargs="+", help="cells of the library; those without FUNCTIONS get no arcs")
     parser.add_argument("--corner", action="append", help="corner of signoff/udtally.limits.toml (default: all)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default 2)")
     parser.add_argument("--out", type=Path, default=Path("build/lib"))
@@ -46,9 +46,8 @@ def main(argv=None):
         parser.error("--jobs must be 1 or more")
     try:
         corners = options.corner or list(read_corners())
-        names = options.cells or logic_cells()
         for name in corners:
-            characterise(name, names, options.jobs, options.out, options.build)
+            characterise(name, options.cells, options.jobs, options.out, options.build)
     except (CornerError, CharacteriseError, SimulationError, LogicError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

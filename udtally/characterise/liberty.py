@@ -110,9 +110,15 @@ def library_text(summary):
 
 
 def cell_lines(name, cell, summary):
-    lines = [f"  cell ({name}) {{",
-             f"    area               : {number(cell['area_um2'])} ;",
-             f"    cell_leakage_power : {number(cell['cell_leakage_nw'] * 1000)} ;"]
+    lines = []
+    if not cell["functions"]:
+        lines.append(f"  /* {name} is analog and has no timing, so synthesis and resizing must leave it alone */")
+    lines += [f"  cell ({name}) {{",
+              f"    area               : {number(cell['area_um2'])} ;"]
+    if not cell["functions"]:
+        lines += ["    dont_use           : true ;",
+                  "    dont_touch         : true ;"]
+    lines.append(f"    cell_leakage_power : {number(cell['cell_leakage_nw'] * 1000)} ;")
     for when, watts in cell["leakage_nw"].items():
         lines += ["    leakage_power () {",
                   f'      when  : "{when}" ;',
@@ -136,7 +142,7 @@ def cell_lines(name, cell, summary):
             lines += [f"      capacitance        : {number(cell['capacitance_pf'][pin] * 1000)} ;",
                       f"      rise_capacitance   : {number(cell['rise_capacitance_pf'][pin] * 1000)} ;",
                       f"      fall_capacitance   : {number(cell['fall_capacitance_pf'][pin] * 1000)} ;"]
-        if direction == "INPUT":
+        if direction == "INPUT" and cell["functions"]:
             lines.append(f"      max_transition     : {number(summary['slews_ns'][-1])} ;")
             for item in cell["input_energy"]:
                 if item["pin"] == pin:

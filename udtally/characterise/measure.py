@@ -22,6 +22,9 @@ LOADS_FF         = (2.0, 8.0, 30.0)
 MIDDLE_POINT     = (len(SLEWS_NS) // 2, len(LOADS_FF) // 2)
 CAPACITANCE_SLEW = 1        # pin capacitance is taken here, at the lightest load
 
+# T and the floating nodes N sit at the T bias of the macro, a share of VDD.
+HELD_SHARE       = 0.75
+
 
 class CharacteriseError(Exception):
     """A cell cannot be characterised."""
@@ -31,14 +34,28 @@ class CharacteriseError(Exception):
 # Cell views
 # ----------------------------------------------------------------------------
 
-def cell_module(name):
+def import_cell(name):
     try:
         module = importlib.import_module(f"udtally.cells.{name}")
     except ModuleNotFoundError:
         raise CharacteriseError(f"no cell module udtally/cells/{name}.py") from None
-    if not getattr(module, "FUNCTIONS", None):
-        raise CharacteriseError(f"{name} has no FUNCTIONS, so it has no logic to characterise")
+    if not getattr(module, "PINS", None):
+        raise CharacteriseError(f"udtally/cells/{name}.py states no PINS")
     return module
+
+
+def cell_module(name, logic=True):
+    """The module of a logic cell, or with logic=False of a cell without FUNCTIONS."""
+    module = import_cell(name)
+    if logic and not getattr(module, "FUNCTIONS", None):
+        raise CharacteriseError(f"{name} has no FUNCTIONS, so it has no logic to characterise")
+    if not logic and getattr(module, "FUNCTIONS", None):
+        raise CharacteriseError(f"{name} states FUNCTIONS, so it is characterised as a logic cell")
+    return module
+
+
+def has_logic(name):
+    return bool(getattr(import_cell(name), "FUNCTIONS", None))
 
 
 def logic_cells():
@@ -63,8 +80,8 @@ def lef_size(path, name):
     return float(size.group(1)), float(size.group(2))
 
 
-def read_cell(name, build):
-    module = cell_module(name)
+def read_cell(name, build, logic=True):
+    module = cell_module(name, logic)
     netlist = Path(build) / "extracted" / f"{name}.spice"
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: no extracted netlist of {name} "
@@ -82,12 +99,14 @@ def read_cell(name, build):
 # ----------------------------------------------------------------------------
 
 class Plan:
-    """The runs that characterise one cell at one corner."""
+    """The runs that characterise one logic cell at one corner."""
+
+    logic = True
 
     def __init__(self, name, corner, build, folder, slews=SLEWS_NS, loads=LOADS_FF):
         self.name, self.corner, self.slews, self.loads = name, corner, slews, loads
-        module, ports, netlist = read_cell(name, build)
-        self.module, self.functions = module, module.FUNCTIONS
+        module, ports, netlist = read_cell(name, build, self.logic)
+        self.module, self.functions = module, getattr(module, "FUNCTIONS", {})
         self.width, self.height = lef_size(Path(build) / "lef" / f"{name}.lef", name)
         supplies = {pin: (corner.vdd if use == "POWER" else 0.0) for pin, (_, use) in module.PINS.items()
                     if use in ("POWER", "GROUND")}
@@ -95,10 +114,12 @@ class Plan:
         outputs = [pin for pin, (direction, _) in module.PINS.items() if direction == "OUTPUT"]
         passive = [pin for pin, (direction, use) in module.PINS.items() if direction == "INOUT" and use == "SIGNAL"]
         if set(outputs) != set(self.functions):
-            raise CharacteriseError(f"{name}: FUNCTIONS names {', '.join(self.functions)}, the outputs are {', '.join(outputs)}")
-        self.cell = Cell(name, netlist, ports, supplies, inputs, outputs, passive)
+            raise CharacteriseError(f"{name}: FUNCTIONS names {', '.join(self.functions) or 'nothing'}, "
+                                    f"the outputs are {', '.join(outputs)}")
+        held = {pin: round(HELD_SHARE * corner.vdd, 9) for pin in passive}
+        self.cell = Cell(name, netlist, ports, supplies, inputs, outputs, passive, held)
         self.trees = {output: parse(text) for output, text in self.functions.items()}
-        self.arcs = find_arcs(inputs, self.functions)
+        self.arcs = find_arcs(inputs, self.functions) if self.logic else []
         self.folder = Path(folder) / corner.name / name
         self.edges, self.quiet, self.passive, self.leakage = {}, {}, {}, None
 
@@ -209,6 +230,7 @@ class Plan:
             "width_um":   self.width,
             "height_um":  self.height,
             "area_um2":   round(self.width * self.height, 6),
+            "held_v":     dict(self.cell.held),
             "capacitance_pf": {},
             "rise_capacitance_pf": {},
             "fall_capacitance_pf": {},
@@ -268,3 +290,99 @@ class Plan:
             figures["leakage_nw"][liberty_when(levels)] = values[f"leakage_{at}"] * 1e9
         figures["cell_leakage_nw"] = sum(figures["leakage_nw"].values()) / len(figures["leakage_nw"])
         return figures
+
+
+# ----------------------------------------------------------------------------
+# Cells without logic
+# ----------------------------------------------------------------------------
+
+def complement(pin, inputs):
+    """The other half of a pair such as R and R_B, or None."""
+    if pin.endswith("_B") and pin[:-2] in inputs:
+        return pin[:-2]
+    if f"{pin}_B" in inputs:
+        return f"{pin}_B"
+    return None
+
+
+def legal_states(inputs):
+    """Input states in which every pair such as R and R_B is complementary."""
+    return [levels for levels in states(inputs)
+            if all(levels[other] != level for pin, level in levels.items()
+                   if (other := complement(pin, inputs)))]
+
+
+class AnalogPlan(Plan):
+    """Pin capacitance and leakage of a cell with no logic (cw_unit, fn_reset).
+
+    Each input ramps over the full swing while its complement, if it has one,
+    ramps the other way, so that a switch passes through its real transition.
+    The passive pins stay at their held level meanwhile.
+    """
+
+    logic = False
+
+    def ramp_run(self, pin, side, opposite=()):
+        slew = self.slews[CAPACITANCE_SLEW]
+        deck, measures, timing = edge_deck(self.cell, self.corner, pin, side, slew, 0, {}, opposite)
+        held = [f"{name} opposite" for name in opposite] + [f"{name}={level}" for name, level in side]
+        held += [f"{name}={volts:g} V" for name, volts in self.cell.held.items() if name != pin]
+        label = f"{self.name} at {self.corner.name}, {pin} ramp with {', '.join(held)}, slew {slew:g} ns"
+        run = Run(label, self.folder / f"{pin}.ramp", deck, measures)
+        run.pin, run.side, run.slew, run.load, run.timing = pin, side, slew, 0, timing
+        self.edges[pin] = run
+        return run
+
+    def runs(self):
+        self.states = legal_states(self.cell.inputs)
+        for pin in self.cell.inputs:
+            other = complement(pin, self.cell.inputs)
+            side = tuple((name, 0) for name in self.cell.inputs if name not in (pin, other))
+            yield self.ramp_run(pin, side, (other,) if other else ())
+
+        # A passive pin ramps in the first legal state, where the plain half of
+        # every pair is low, so that a switch is open and passes no current to
+        # the other held pin.
+        for pin in self.cell.passive:
+            yield self.ramp_run(pin, tuple(self.states[0].items()))
+
+        # The gate current of a closed switch flows from N and T into R_B, so
+        # every source counts here, not VDD alone.
+        deck, measures = leakage_deck(self.cell, self.corner, self.states, every_source=True)
+        self.leakage = Run(f"{self.name} at {self.corner.name}, leakage", self.folder / "leakage", deck, measures)
+        yield self.leakage
+
+    def capacitance(self, run):
+        """(rise, fall) in pF of the ramped pin: charge over swing."""
+        return tuple(abs(self.edge(run, edge)["charge"]) / self.corner.vdd * 1e12 for edge in ("rise", "fall"))
+
+    def figures(self):
+        figures = {
+            "netlist":    str(self.cell.netlist),
+            "width_um":   self.width,
+            "height_um":  self.height,
+            "area_um2":   round(self.width * self.height, 6),
+            "held_v":     dict(self.cell.held),
+            "capacitance_pf": {},
+            "rise_capacitance_pf": {},
+            "fall_capacitance_pf": {},
+        }
+
+        # pin capacitance
+        for pin, run in self.edges.items():
+            rise, fall = self.capacitance(run)
+            figures["capacitance_pf"][pin] = (rise + fall) / 2
+            figures["rise_capacitance_pf"][pin] = rise
+            figures["fall_capacitance_pf"][pin] = fall
+
+        # leakage
+        figures["leakage_nw"] = {liberty_when(levels): self.leakage.values[f"leakage_{at}"] * 1e9
+                                 for at, levels in enumerate(self.states)}
+        figures["cell_leakage_nw"] = sum(figures["leakage_nw"].values()) / len(figures["leakage_nw"])
+        return figures
+
+
+def plan_of(name, corner, build, folder):
+    """A Plan for a logic cell, an AnalogPlan for any other."""
+    kind = Plan if has_logic(name) else AnalogPlan
+    return kind(name, corner, build, folder)

@@ -88,15 +88,24 @@ class Cell:
     supplies: dict        # port: volts
     inputs:   list
     outputs:  list
-    passive:  list        # signal ports with no logic, held at 0 V unless driven
+    passive:  list        # signal ports with no logic (T, N)
+    held:     dict = field(default_factory=dict)    # passive port: volts when not driven
 
 
-def edge_deck(cell, corner, pin, side, slew_ns, load_ff, watched):
+def held_volts(cell, corner, port, levels):
+    """Volts of a port that no ramp drives: its side level, else its held level, else 0."""
+    if port in levels:
+        return corner.vdd * levels[port]
+    return cell.held.get(port, 0.0)
+
+
+def edge_deck(cell, corner, pin, side, slew_ns, load_ff, watched, opposite=()):
     """The pin rises and falls once, the other inputs held at the side state.
 
     watched maps each output that the pin toggles to its level after the
-    rising edge. Returns the deck, the names of its measures and the energy
-    window of each edge in s.
+    rising edge. The ports in opposite ramp the other way at the same time,
+    as the other half of a complementary pair. Returns the deck, the names of
+    its measures and the energy window of each edge in s.
     """
     vdd = corner.vdd
     ramp = slew_ns / (SLEW_UPPER - SLEW_LOWER)
@@ -110,9 +119,15 @@ def edge_deck(cell, corner, pin, side, slew_ns, load_ff, watched):
     rise_start, fall_start = (windows[edge][2] - ramp / 2 for edge in ("rise", "fall"))
     points = [(0, 0), (rise_start, 0), (rise_start + ramp, vdd), (fall_start, vdd), (fall_start + ramp, 0)]
     wave = " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points)
+    mirror = " ".join(f"{time:.6g}n {vdd - volts:.6g}" for time, volts in points)
 
     levels = dict(side)
-    lines = [f"* {cell.name}: {pin} rises and falls, {side_text(side)}, slew {slew_ns:g} ns, load {load_ff:g} fF",
+    title = f"* {cell.name}: {pin} rises and falls, {side_text(side)}, slew {slew_ns:g} ns"
+    if opposite:
+        title += f", {' '.join(opposite)} opposite"
+    if cell.outputs:
+        title += f", load {load_ff:g} fF"
+    lines = [title,
              header(corner).rstrip(),
              f".include {cell.netlist.resolve()}",
              f"xdut {' '.join(node(port) for port in cell.ports)} {cell.name}"]
@@ -121,8 +136,10 @@ def edge_deck(cell, corner, pin, side, slew_ns, load_ff, watched):
     for port in cell.inputs + cell.passive:
         if port == pin:
             lines.append(f"v{node(port)} {node(port)} 0 pwl({wave})")
+        elif port in opposite:
+            lines.append(f"v{node(port)} {node(port)} 0 pwl({mirror})")
         else:
-            lines.append(f"v{node(port)} {node(port)} 0 {vdd * levels.get(port, 0):.6g}")
+            lines.append(f"v{node(port)} {node(port)} 0 {held_volts(cell, corner, port, levels):.6g}")
     for port in cell.outputs:
         lines.append(f"c{node(port)} {node(port)} 0 {load_ff:g}f")
     lines += [OPTIONS, f".tran 1p {stop:.6g}n 0 {MAX_STEP_PS:g}p"]
@@ -155,8 +172,12 @@ def edge_deck(cell, corner, pin, side, slew_ns, load_ff, watched):
     return "\n".join(lines) + "\n", measures, timing
 
 
-def leakage_deck(cell, corner, states):
-    """One DC operating point of every input state, each a copy of the cell with its own sources."""
+def leakage_deck(cell, corner, states, every_source=False):
+    """One DC operating point of every input state, each a copy of the cell with its own sources.
+
+    Leakage is the power from the positive supply, or with every_source the
+    power delivered by all sources of the copy.
+    """
     lines = [f"* {cell.name}: leakage in {len(states)} input states",
              header(corner).rstrip(),
              f".include {cell.netlist.resolve()}"]
@@ -165,11 +186,14 @@ def leakage_deck(cell, corner, states):
     for at, levels in enumerate(states):
         nets = {port: f"s{at}_{node(port)}" for port in cell.ports}
         lines.append(f"xs{at} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
-        for port, volts in cell.supplies.items():
-            lines.append(f"v{nets[port]} {nets[port]} 0 {volts:.6g}")
+        sources = dict(cell.supplies)
         for port in cell.inputs + cell.passive:
-            lines.append(f"v{nets[port]} {nets[port]} 0 {corner.vdd * levels.get(port, 0):.6g}")
-        prints.append(f"let leakage_{at} = {-cell.supplies[supply]:.6g} * i(v{nets[supply]})")
+            sources[port] = held_volts(cell, corner, port, levels)
+        for port, volts in sources.items():
+            lines.append(f"v{nets[port]} {nets[port]} 0 {volts:.6g}")
+        counted = [port for port, volts in sources.items() if volts and (every_source or port == supply)]
+        power = " + ".join(f"{volts:.6g} * i(v{nets[port]})" for port, volts in sources.items() if port in counted)
+        prints.append(f"let leakage_{at} = -({power})")
         measures.append(f"leakage_{at}")
         for output in cell.outputs:
             prints.append(f"let level_{at}_{node(output)} = v({nets[output]})")

@@ -20,15 +20,18 @@ from pathlib import Path
 # Cell
 #   netlist              the netlist that was simulated
 #   width_um, height_um, area_um2
+#   held_v               {pin: volts} of the passive pins (T, N) when not ramped
 #   pins                 {pin: [direction, use]} as the cell module states them
-#   functions            {output: Liberty function}
+#   functions            {output: Liberty function}; empty for a cell without
+#                        logic, which has no arcs and no input_energy either
 #   capacitance_pf       {pin: mean of rise and fall}, charge over swing
 #   rise_capacitance_pf, fall_capacitance_pf
 #                        {pin: value} of the input's rising and falling edges
 #   arcs                 list of arcs, below
 #   input_energy         list of {pin, when, rise_fj, fall_fj}: energy per input
 #                        edge over slews_ns, in a side state that toggles no output
-#   leakage_nw           {Liberty condition of an input state: leakage}
+#   leakage_nw           {Liberty condition of an input state: leakage}; a cell
+#                        without logic gives its legal states alone
 #   cell_leakage_nw      mean of the states
 #
 # Arc

@@ -37,14 +37,14 @@ The following table lists the top-level folders.
 | `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, characteriser, datasheet generator, own checks |
 | `cells/` | CDL of every cell, written by hand |
 | `lef/` | committed LEF abstracts, written by `udtally/views/lef.py` |
-| `lib/` | committed Liberty of the logic cells at tt and ss, written by `udtally/characterise` |
+| `lib/` | committed Liberty of the row cells at tt and ss, written by `udtally/characterise` |
 | `verilog/` | committed Verilog models of the logic cells, written by `udtally/characterise/verilog.py` |
 | `benches/` | SPICE benches that `signoff` runs on the extracted netlists, and a hand-written delay deck |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
 | `doc/` | cell datasheets, design review table, CI stage times and characterisation |
 
-Generated layout goes to `build/` and is never committed. After a change to a generator, `make views` copies the rebuilt LEF into `lef/`, which `signoff` compares with the rebuilt one. `make views` also characterises the logic cells again (`make characterise`) and copies the Liberty and Verilog into `lib/` and `verilog/`. The characterisation is described in `doc/characterisation.rst`.
+Generated layout goes to `build/` and is never committed. After a change to a generator, `make views` copies the rebuilt LEF into `lef/`, which `signoff` compares with the rebuilt one. `make views` also characterises the row cells again (`make characterise`) and copies the Liberty and Verilog into `lib/` and `verilog/`. The characterisation is described in `doc/characterisation.rst`.
 
 ## 4 Own checks
 
