@@ -200,3 +200,11 @@ def test_datasheet_of_built_tile(tmp_path):
 
 def test_run_commit_names_the_checkout():
     assert re.fullmatch(r"[0-9a-f]{7,}(-dirty)?", datasheet.run_commit(ROOT))
+
+
+def test_corner_of_the_configuration_keeps_its_limits(tmp_path):
+    """A [[corner]] that adds only lib keeps the supply and temperature of the limits."""
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 27\n')
+    (tmp_path / "config.toml").write_text('include = "limits.toml"\n[[corner]]\nname = "tt"\nlib = ["a.lib"]\n')
+    _, corners = datasheet.read_config(tmp_path / "config.toml", tmp_path)
+    assert corners["tt"] == {"name": "tt", "vdd": 1.2, "temp": 27, "lib": ["a.lib"]}

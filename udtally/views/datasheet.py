@@ -180,7 +180,11 @@ def read_config(path, root=ROOT):
     specs, corners = config.get("spec", []), config.get("corner", [])
     if any("name" not in entry for entry in specs + corners) or any("figure" not in spec for spec in specs):
         raise DatasheetError(f"{path}: a [[spec]] or [[corner]] without its name or figure")
-    return {spec["name"]: spec for spec in specs}, {corner["name"]: corner for corner in corners}
+    # the configuration adds keys such as lib to a corner of the limits by its name
+    merged = {}
+    for corner in corners:
+        merged[corner["name"]] = merged.get(corner["name"], {}) | corner
+    return {spec["name"]: spec for spec in specs}, merged
 
 
 def bench_rows(names, values, specs, corners=CORNERS):
