@@ -51,7 +51,7 @@ The findings are listed in the following table.
      - Two serial engen chains of three cells cost about twelve gate delays, 1.4 to 1.8 ns at tt against 1.3 ns.
      - moderate
      - Completion of a layer is joined in parallel by sttl_join3. The targets are 1.6 ns at tt and 2.6 ns at ss until the timing bench restates them.
-     - Pending: pop73_timing.
+     - sttl_engen and sttl_join3 are built and signed off with logic, liberty and arcs. At 0.15 ns and 8 fF their committed Liberty gives 101 ps from Q falling to EO_B rising and 192 ps from D1 rising to J_B rising at tt (130 ps and 294 ps at ss), so a layer's completion costs about 0.3 ns at tt and 0.42 ns at ss. pop73_timing is pending.
    * - R8
      - 2 kΩ on a 112 fF node is 0.22 ns, so a 4 τ lead takes 0.9 ns at ss.
      - moderate
