@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. Each stage of ``.ci/run`` has
 2 Times
 -------
 
-The following table gives the stage times of the run on 2026-12-19 at commit 9278570, which builds cw_unit, fn_reset and the test row cw_unit_row4. The Python packages were already present on the machine, so the install stage only checked them.
+The following table gives the stage times of the run on 2026-12-20 at commit 88e77d4, which builds cw_unit, fn_reset, sttl_engen, sttl_join3 and the test row cw_unit_row4, and characterises the four row cells at tt and ss. The Python packages were already present on the machine, so the install stage only checked them.
 
 .. list-table::
    :header-rows: 1
@@ -25,15 +25,17 @@ The following table gives the stage times of the run on 2026-12-19 at commit 927
      - 1 s (no routed block yet)
    * - signoff extract and characterisation
      - 12 min
-     - not run (no logic cell yet)
+     - 95 s (extract 2 s, characterisation 93 s)
    * - pytest and own checks
      - 4 min
-     - 3 s
+     - 6 s
    * - signoff run, faults included
      - 30 min
-     - 48 s
+     - 40 s
    * - whole run
      - 60 min
-     - 55 s
+     - 145 s
 
-Within ``signoff run``, DRC took 43 s, abutment 30 s and the benches 30 s, run side by side on the two cores. The two planted faults took 4 s.
+The characterisation made 117 ngspice runs per corner on two jobs, 45 s at tt and 46 s at ss, and the rest of the stage is the Verilog writer and the hand-written delay deck. Within ``signoff run``, DRC took 21 s, abutment 35 s, and arcs, logic and the benches 31 s, run side by side on the two cores. The two planted faults took 5 s.
+
+The previous measurement, on 2026-12-19 at commit 9278570 with cw_unit and fn_reset alone, gave 48 s for signoff run and 55 s for the whole run.

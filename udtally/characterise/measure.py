@@ -223,9 +223,9 @@ class Plan:
         # internal_power groups, so that a power tool counts it once.
         return output["delay"] * 1e9, output["slew"] * 1e9, measured["energy"] / len(measured["outputs"]) * 1e15
 
-    def figures(self):
-        vdd = self.corner.vdd
-        figures = {
+    def common_figures(self):
+        """Size, held levels and empty capacitance tables of every cell."""
+        return {
             "netlist":    str(self.cell.netlist),
             "width_um":   self.width,
             "height_um":  self.height,
@@ -234,9 +234,11 @@ class Plan:
             "capacitance_pf": {},
             "rise_capacitance_pf": {},
             "fall_capacitance_pf": {},
-            "arcs":       [],
-            "input_energy": [],
         }
+
+    def figures(self):
+        vdd = self.corner.vdd
+        figures = self.common_figures() | {"arcs": [], "input_energy": []}
 
         # delay, slew and energy tables
         for arc in self.arcs:
@@ -357,16 +359,7 @@ class AnalogPlan(Plan):
         return tuple(abs(self.edge(run, edge)["charge"]) / self.corner.vdd * 1e12 for edge in ("rise", "fall"))
 
     def figures(self):
-        figures = {
-            "netlist":    str(self.cell.netlist),
-            "width_um":   self.width,
-            "height_um":  self.height,
-            "area_um2":   round(self.width * self.height, 6),
-            "held_v":     dict(self.cell.held),
-            "capacitance_pf": {},
-            "rise_capacitance_pf": {},
-            "fall_capacitance_pf": {},
-        }
+        figures = self.common_figures()
 
         # pin capacitance
         for pin, run in self.edges.items():
