@@ -64,8 +64,8 @@ test: build check-template check-rules pytest signoff hand-check
 # Datasheets
 # ----------------------------------------------------------------------------
 
-# Bench figures come from the last signoff run, so run make signoff first.
-datasheets: build
+# Figures come from the signoff run and characterisation of this checkout.
+datasheets: signoff
 	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS)
 
 clean:

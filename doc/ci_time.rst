@@ -38,4 +38,6 @@ The following table gives the stage times of the run on 2026-12-20 at commit 88e
 
 The characterisation made 117 ngspice runs per corner on two jobs, 45 s at tt and 46 s at ss, and the rest of the stage is the Verilog writer and the hand-written delay deck. Within ``signoff run``, DRC took 21 s, abutment 35 s, and arcs, logic and the benches 31 s, run side by side on the two cores. The two planted faults took 5 s.
 
+A second run, at commit d219b8b, took 129 s for the characterisation and 188 s in all, so the stage varies by about a third from run to run on this machine. Both stay far inside their caps.
+
 The previous measurement, on 2026-12-19 at commit 9278570 with cw_unit and fn_reset alone, gave 48 s for signoff run and 55 s for the whole run.

@@ -9,7 +9,7 @@ On a fresh machine, two commands are needed:
     make          # build every view from source and run the sign-off
     make test     # the tests that CI runs: build, pytest, own checks and signoff run
 
-After a signoff run, `make datasheets` writes the one-page datasheet of every row cell to `doc/cells/` (section 5).
+`make datasheets` runs the sign-off and then writes the one-page datasheet of every row cell to `doc/cells/` (section 5).
 
 Both install the Python packages of `requirements.txt` when they are missing. `.ci/run` installs them too and then calls `make test`.
 
@@ -67,4 +67,4 @@ Each built cell has a one-page datasheet, `doc/cells/NAME.rst` with its layout p
 | bench figures (cells without logic) | `build/signoff/udtally/spec/values.csv` of the last `signoff run signoff/udtally.toml`, limits from `signoff/` |
 | Liberty figures (logic cells) | `build/lib/udtally_tt.json` and `udtally_ss.json`, written by `python3 -m udtally.characterise` |
 
-Each datasheet names the command and the commit of the checkout that made its figures, with `-dirty` when tracked files other than the datasheets had changed. The generator cannot tell how old `values.csv` is, so `make signoff` must be run on the same checkout first.
+Each datasheet names the command and the commit of the checkout that made its figures, with `-dirty` when tracked files other than the datasheets had changed. The generator cannot tell how old `values.csv` is, so `make datasheets` runs `signoff run` on the same checkout first, and the generator alone must only follow such a run.
