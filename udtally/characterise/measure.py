@@ -19,11 +19,18 @@ from udtally.characterise.simulate import SETTLED, Cell, Run, edge_deck, leakage
 # (0.15 ns, 8 fF) is the one that the Verilog models and the datasheets quote.
 SLEWS_NS         = (0.02, 0.065, 0.15, 0.30)
 LOADS_FF         = (2.0, 8.0, 30.0)
-MIDDLE_POINT     = (len(SLEWS_NS) // 2, len(LOADS_FF) // 2)
 CAPACITANCE_SLEW = 1        # pin capacitance is taken here, at the lightest load
 
 # T and the floating nodes N sit at the T bias of the macro, a share of VDD.
 HELD_SHARE       = 0.75
+
+
+def middle_point(slews, loads):
+    """Grid indices of the point that the Verilog models and datasheets quote."""
+    return len(slews) // 2, len(loads) // 2
+
+
+MIDDLE_POINT = middle_point(SLEWS_NS, LOADS_FF)
 
 
 class CharacteriseError(Exception):

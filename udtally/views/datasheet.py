@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from udtally import template
+from udtally.characterise.measure import middle_point
 from udtally.views.lef import LefError, boundary, read_cell
 
 ROOT           = Path(__file__).resolve().parents[2]
@@ -219,8 +220,7 @@ def read_liberty_summary(path, cell, corner):
     """Pin capacitances, middle-point delays and leakage of one cell at one corner.
 
     Reads the JSON that the characteriser writes beside each Liberty. Tables
-    are in ns with rows by slew and columns by load; the middle point is
-    taken at index len // 2 of each axis.
+    are in ns with rows by slew and columns by load.
     """
     path = Path(path)
     if not path.is_file():
@@ -233,7 +233,7 @@ def read_liberty_summary(path, cell, corner):
         if cell not in summary["cells"]:
             raise DatasheetError(f"{path}: no cell {cell}; run {LIBERTY_RUN} --corner {corner}")
         data = summary["cells"][cell]
-        middle = (len(slews) // 2, len(loads) // 2)
+        middle = middle_point(slews, loads)
         arcs = {}
         for arc in data["arcs"]:
             where = f"{path}: {cell} {arc['from']} to {arc['to']}"
