@@ -11,6 +11,7 @@ from udtally.characterise.corners import CornerError, corner, read_corners
 from udtally.characterise.liberty import write_library
 from udtally.characterise.logic import LogicError
 from udtally.characterise.measure import LOADS_FF, SLEWS_NS, CharacteriseError, plan_of
+from udtally.characterise.sense import SenseError
 from udtally.characterise.simulate import SimulationError, execute_all
 from udtally.characterise.summary import summary, write_summary
 
@@ -21,6 +22,9 @@ def characterise(corner_name, names, jobs, out, build):
     runs = [run for plan in plans for run in plan.runs()]
     started = time.monotonic()
     execute_all(runs, jobs)
+    for plan in plans:
+        if hasattr(plan, "constraints_search"):
+            plan.constraints_search(jobs)
     cells = {}
     for plan in plans:
         cells[plan.name] = plan.figures() | {
@@ -48,7 +52,7 @@ def main(argv=None):
         corners = options.corner or list(read_corners())
         for name in corners:
             characterise(name, options.cells, options.jobs, options.out, options.build)
-    except (CornerError, CharacteriseError, SimulationError, LogicError) as error:
+    except (CornerError, CharacteriseError, SimulationError, LogicError, SenseError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

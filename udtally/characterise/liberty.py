@@ -131,6 +131,14 @@ def cell_lines(name, cell, summary):
                       f"      voltage_name : {'VDD' if use == 'POWER' else 'VSS'} ;",
                       f"      pg_type      : {kind} ;",
                       "    }"]
+    if cell.get("statetable"):
+        table = cell["statetable"]
+        last = len(table["table"]) - 1
+        rows = [('"' if at == 0 else "") + row + (", \\" if at < last else '" ;') for at, row in enumerate(table["table"])]
+        lines += [f'    statetable ("{table["inputs"]}", "{table["nodes"]}") {{',
+                  f"      table : {rows[0]}"]
+        lines += [f"               {row}" for row in rows[1:]]
+        lines.append("    }")
     for pin, (direction, use) in cell["pins"].items():
         if use in ("POWER", "GROUND"):
             continue
@@ -144,6 +152,14 @@ def cell_lines(name, cell, summary):
                       f"      fall_capacitance   : {number(cell['fall_capacitance_pf'][pin] * 1000)} ;"]
         if direction == "INPUT" and cell["functions"]:
             lines.append(f"      max_transition     : {number(summary['slews_ns'][-1])} ;")
+            for item in cell.get("constraints", []):
+                if item["pin"] == pin:
+                    lines += ["      timing () {",
+                              f'        related_pin : "{item["related"]}" ;',
+                              f"        timing_type : {item['type']} ;",
+                              f'        rise_constraint (scalar) {{ values ("{number(item["rise_ns"])}") ; }}',
+                              f'        fall_constraint (scalar) {{ values ("{number(item["fall_ns"])}") ; }}',
+                              "      }"]
             for item in cell["input_energy"]:
                 if item["pin"] == pin:
                     lines += ["      internal_power () {",

@@ -383,6 +383,20 @@ class AnalogPlan(Plan):
 
 
 def plan_of(name, corner, build, folder):
-    """A Plan for a logic cell, an AnalogPlan for any other."""
+    """A SensePlan for a sense gate, a Plan for another logic cell, an AnalogPlan for any other."""
+    module = import_cell(name)
+    if getattr(module, "SENSE_GATE", False):
+        from udtally.characterise.sense import SensePlan
+        netlist = Path(build) / "extracted" / f"{name}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"{netlist}: no extracted netlist of {name} "
+                                    f"(run signoff extract signoff/udtally.toml {name})")
+        ports = subckt_ports(netlist, name)
+        pins = {pin.lower(): pin for pin in module.PINS}
+        if sorted(port.lower() for port in ports) != sorted(pins):
+            raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not the pins of {name}: {' '.join(module.PINS)}")
+        size = lef_size(Path(build) / "lef" / f"{name}.lef", name)
+        return SensePlan(name, corner, module, [pins[port.lower()] for port in ports], netlist, size, folder,
+                         SLEWS_NS, LOADS_FF)
     kind = Plan if has_logic(name) else AnalogPlan
     return kind(name, corner, build, folder)

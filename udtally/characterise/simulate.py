@@ -78,6 +78,7 @@ class Run:
     deck:     str
     measures: list
     values:   dict = field(default_factory=dict)
+    optional: tuple = ()      # measures that may fail; their value is then None
 
 
 @dataclass
@@ -227,12 +228,15 @@ def execute(run):
     (run.folder / "console.log").write_text(done.stdout)
     if done.returncode != 0:
         raise SimulationError(f"{run.label}: ngspice exited with {done.returncode}; see {run.folder / 'console.log'}")
-    run.values = read_log(run.folder / "run.log", run.measures, run.label)
+    run.values = read_log(run.folder / "run.log", run.measures, run.label, run.optional)
     return run
 
 
-def read_log(path, names, label):
-    """{name: value} of the named measures in an ngspice log; any gap or fault raises."""
+def read_log(path, names, label, optional=()):
+    """{name: value} of the named measures in an ngspice log; any gap or fault raises.
+
+    A failed measure among optional reads as None.
+    """
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{label}: no ngspice output {path}")
@@ -251,6 +255,9 @@ def read_log(path, names, label):
         raise SimulationError(f"{label}: ngspice reports {fatal[0]!r} in {path}")
     values = {}
     for name in names:
+        if name in failed and name in optional:
+            values[name] = None
+            continue
         if name in failed:
             raise SimulationError(f"{label}: measure {name} failed in {path}")
         if name not in found:

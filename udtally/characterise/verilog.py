@@ -43,6 +43,8 @@ def path_delays(library, name, point=MIDDLE_POINT):
     found = {}
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
+            if timing.attributes.get("timing_type", "combinational") != "combinational":
+                continue
             related = timing.attributes.get("related_pin")
             if not related:
                 raise VerilogError(f"{name}/{pin.names[0]}: a timing group has no related_pin")
@@ -56,6 +58,47 @@ def path_delays(library, name, point=MIDDLE_POINT):
     if not found:
         raise VerilogError(f"{name}: no timing group in the library")
     return found
+
+
+def constraints(library, name):
+    """{(kind, pin): ns} of the scalar setup_falling and hold_falling groups, the larger of rise and fall."""
+    found = {}
+    for pin in library.one("cell", name).all("pin"):
+        for timing in pin.all("timing"):
+            kind = timing.attributes.get("timing_type", "")
+            if kind not in ("setup_falling", "hold_falling"):
+                continue
+            values = [values_of(timing.one(group))[0][0] for group in ("rise_constraint", "fall_constraint")]
+            found[kind.split("_")[0], pin.names[0]] = max(values)
+    return found
+
+
+def sense_lines(delays, limits):
+    """Body of a sense gate: E high precharges Q and Q_B, E falling stores PHI and TH."""
+    lines = ["  reg stored, stored_b;",
+             "",
+             "  always @(E) begin",
+             "    if (E) begin",
+             "      stored   = 1'b1;",
+             "      stored_b = 1'b1;",
+             "    end else begin",
+             "      stored   = PHI;",
+             "      stored_b = TH;",
+             "    end",
+             "  end",
+             "",
+             "  assign Q   = stored;",
+             "  assign Q_B = stored_b;",
+             "",
+             "  specify"]
+    for (related, output), (rise, fall) in delays.items():
+        lines.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    for (kind, pin), value in sorted(limits.items()):
+        if kind == "setup":
+            lines.append(f"    $setup({pin}, negedge E, {value:.3f});")
+        else:
+            lines.append(f"    $hold(negedge E, {pin}, {value:.3f});")
+    return lines + ["  endspecify"]
 
 
 def module_text(name, library_path, library, point=MIDDLE_POINT):
@@ -73,14 +116,18 @@ def module_text(name, library_path, library, point=MIDDLE_POINT):
     for pin, (direction, _) in module.PINS.items():
         lines.append(f"  {direction.lower():6} {pin};")
     lines.append("")
-    for output, text in module.FUNCTIONS.items():
-        lines.append(f"  assign {output} = {expression(parse(text))};")
-    lines += ["", "  specify"]
-    paths = {f"({related} => {output})": pair for (related, output), pair in delays.items()}
-    width = max(map(len, paths))
-    for path, (rise, fall) in paths.items():
-        lines.append(f"    {path:{width}} = ({rise:.3f}, {fall:.3f});")
-    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    if getattr(module, "SENSE_GATE", False):
+        lines += sense_lines(delays, constraints(library, name))
+    else:
+        for output, text in module.FUNCTIONS.items():
+            lines.append(f"  assign {output} = {expression(parse(text))};")
+        lines += ["", "  specify"]
+        paths = {f"({related} => {output})": pair for (related, output), pair in delays.items()}
+        width = max(map(len, paths))
+        for path, (rise, fall) in paths.items():
+            lines.append(f"    {path:{width}} = ({rise:.3f}, {fall:.3f});")
+        lines.append("  endspecify")
+    lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 

@@ -254,6 +254,10 @@ def read_liberty_summary(path, cell, corner):
             "arcs":        arcs,
             "leakage":     {state: number(value, f"{path}: {cell} {state}")
                             for state, value in data["leakage_nw"].items()},
+            "constraints": {(item["pin"], item["related"], item["type"]):
+                            (number(item["rise_ns"], f"{path}: {cell} {item['pin']}"),
+                             number(item["fall_ns"], f"{path}: {cell} {item['pin']}"))
+                            for item in data.get("constraints", [])},
         }
     except json.JSONDecodeError as failure:
         raise DatasheetError(f"{path}: garbled JSON ({failure})") from None
@@ -268,7 +272,7 @@ def liberty_figures(cell, inputs, corners=CORNERS):
                  for corner in corners}
     first, *others = summaries.values()
     for corner, summary in zip(corners[1:], others):
-        for key in ("capacitance", "arcs", "leakage"):
+        for key in ("capacitance", "arcs", "leakage", "constraints"):
             if set(summary[key]) != set(first[key]):
                 raise DatasheetError(f"{cell}: {key} entries at {corner} differ from those at {corners[0]}")
         if (summary["slew_ns"], summary["load_pf"]) != (first["slew_ns"], first["load_pf"]):
@@ -384,6 +388,62 @@ def liberty_section(summaries, run):
     return lines
 
 
+def constraint_lines(summaries):
+    """Setup and hold of a cell with constraints, both corners."""
+    first = next(iter(summaries.values()))
+    if not first["constraints"]:
+        return []
+    lines = paragraphs("The setup and hold times of the inputs to the falling edge of the clock pin, at an edge "
+                       "slew of 50 ps, are given in the following table.")
+    rows = []
+    for key in first["constraints"]:
+        pin, related, kind = key
+        values = [summary["constraints"][key] for summary in summaries.values()]
+        rows.append([pin, related, kind.replace("_", " "),
+                     *(f"{figure(1000 * rise, 3)} / {figure(1000 * fall, 3)}" for rise, fall in values)])
+    return lines + list_table(["Pin", "Related", "Constraint",
+                               *(f"{corner} rise / fall (ps)" for corner in summaries)], rows)
+
+
+def read_table(path):
+    """(comment lines, header, rows) of a generated CSV whose first lines start with '#'."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no table")
+    comments, body = [], []
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            if body:
+                raise DatasheetError(f"{path}: a comment line after the data")
+            comments.append(line.lstrip("#").strip())
+        elif line.strip():
+            body.append(line)
+    rows = list(csv.reader(body))
+    if len(rows) < 2:
+        raise DatasheetError(f"{path}: no header and data rows")
+    if any(len(row) != len(rows[0]) for row in rows):
+        raise DatasheetError(f"{path}: rows of unequal length")
+    return comments, rows[0], rows[1:]
+
+
+def table_sections(description, inputs):
+    """Sections of generated tables that the description lists, and the files they came from."""
+    lines, used = [], []
+    for index, entry in enumerate(description.get("tables", []), 6):
+        for key in ("title", "csv", "intro"):
+            if key not in entry:
+                raise DatasheetError(f"{description['source']}: a [[tables]] entry has no {key}")
+        path = inputs.path(entry["csv"])
+        comments, header, rows = read_table(path)
+        lines += heading(f"{index} {entry['title']}", "-")
+        lines += paragraphs(" ".join(entry["intro"].split()))
+        if comments:
+            lines += paragraphs(" ".join(comments))
+        lines += list_table(header, rows)
+        used.append(path)
+    return lines, used
+
+
 def render(cell, module, description, size, figures_lines, used):
     width, height = size
     title = f"{description['title']} ({cell})"
@@ -442,7 +502,7 @@ def generate(cell, inputs=None, run=None):
 
     if hasattr(module, "FUNCTIONS"):
         summaries = liberty_figures(cell, inputs)
-        figures_lines = liberty_section(summaries, run)
+        figures_lines = liberty_section(summaries, run) + constraint_lines(summaries)
         used += [inputs.path(inputs.liberty, corner=corner) for corner in CORNERS]
     else:
         specs, corners = read_config(inputs.path(inputs.config), inputs.root)
@@ -454,7 +514,9 @@ def generate(cell, inputs=None, run=None):
         figures_lines = bench_section(rows, corners, run)
         used += [inputs.path(inputs.config), values_path]
 
-    text = render(cell, module, description, size, figures_lines, [relative(path, inputs) for path in used])
+    extra_lines, extra_used = table_sections(description, inputs)
+    used += extra_used
+    text = render(cell, module, description, size, figures_lines + extra_lines, [relative(path, inputs) for path in used])
     out = inputs.path(inputs.out)
     out.mkdir(parents=True, exist_ok=True)
     draw_picture(gds_path, cell, out / f"{cell}.png", inputs.root)
