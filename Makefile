@@ -10,7 +10,8 @@ CELLS        = $(ROW_CELLS) cw_unit_row4
 LOGIC_CELLS  = sttl_engen sttl_join3
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check datasheets test clean
+.PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check datasheets \
+        sizing sizing-sweep sizing-check test clean
 
 all: build check-template signoff hand-check
 
@@ -67,6 +68,22 @@ test: build check-template check-rules pytest signoff hand-check
 # Figures come from the signoff run and characterisation of this checkout.
 datasheets: signoff
 	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS)
+
+# ----------------------------------------------------------------------------
+# Sense gate sizing
+# ----------------------------------------------------------------------------
+
+# make sizing SIZING_NETLIST=--extracted once build/extracted/sttl_sense_x1.spice exists
+SIZING_NETLIST ?=
+
+sizing: deps
+	@$(STAGE) $(PYTHON) benches/sense_sizing_report.py $(SIZING_NETLIST)
+
+sizing-sweep: deps
+	@$(STAGE) $(PYTHON) benches/sense_sizing_sweep.py --jobs 3
+
+sizing-check: deps
+	@$(STAGE) $(PYTHON) benches/sense_sizing_check.py
 
 clean:
 	rm -rf build

@@ -48,6 +48,31 @@ def logged_figures(folder, names):
     return found
 
 
+def named_figures(path, names):
+    """The named 'name = value' lines of a file that a deck wrote; each must be there once."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    wanted = set(names)
+    found = {}
+    for index, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.replace("=", " = ").split()
+        if not words or words[0] not in wanted:
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise BenchError(f"{path}:{index}: garbled line {line.strip()!r}")
+        name = match.group(1)
+        if name in found:
+            raise BenchError(f"{path}:{index}: {name} given twice")
+        found[name] = number(match.group(2), f"{path}:{index}: {name}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        shown = ", ".join(missing[:3]) + (f" and {len(missing) - 3} more" if len(missing) > 3 else "")
+        raise BenchError(f"{path}: no line for {shown}")
+    return found
+
+
 def table(path):
     """Rows of numbers that ngspice's wrdata wrote."""
     path = Path(path)

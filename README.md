@@ -57,6 +57,14 @@ The project's own checks run in `make test` next to `signoff`.
 | `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification |
 | `make characterise` | ends with `udtally/checks/hand_delay.py`, a hand-written delay deck of sttl_engen against the tt Liberty |
 
+The sizing of the sense gate is run by hand and is not part of `make test`. Each target writes a generated table that names its commit and netlist in its first lines.
+
+| command | runs |
+|---|---|
+| `make sizing` | the sense_sizing bench through `signoff sim` at tt and ss, each also at -40 C, into `doc/cells/src/sttl_sense_x1.sizing.csv`, or on the extracted netlist with `SIZING_NETLIST=--extracted` |
+| `make sizing-sweep` | the same bench at 22 mV on the size candidates of sttl_sense_x1, into `doc/cells/src/sttl_sense_x1.candidates.csv` |
+| `make sizing-check` | the bench's supply current and input charge against operating points of the gate at tt (also run by pytest) |
+
 ## 5 Datasheets
 
 Each built cell has a one-page datasheet, `doc/cells/NAME.rst` with its layout picture `NAME.png`. Both are written by `python3 -m udtally.views.datasheet [cells]` (or `make datasheets`) and are committed, but never edited by hand. The function, pin and design text is written in `doc/cells/src/NAME.toml`, where a field such as `{MIM_SIDE}` takes its value from the cell module. The other parts are read from the following inputs, and a missing or unreadable input stops the generator.
