@@ -59,14 +59,18 @@ foreach mode $modes
     save v(vdd) v(e) v(q) v(q_b) v(xdut.a) v(xdut.b) i(vdd) i(vphi) i(vth)
     tran 1p $&stop
 
-    * The first of A and B to cross is found on their running maximum, and
-    * the first output to fall on their minimum, because a measure on the
-    * node that loses would fail.
+    * The first of A and B to cross VDD/2 is found on the greater of the
+    * two, because a measure on the node that loses would fail. The output
+    * that ends low is timed at its last fall, so that a dip of the other
+    * output below VDD/2 is not taken for the decision.
     let half = v(vdd)[0] / 2
     let leading = (v(xdut.a) + v(xdut.b) + abs(v(xdut.a) - v(xdut.b))) / 2
-    let lowest = (v(q) + v(q_b) - abs(v(q) - v(q_b))) / 2
+    let last = length(v(q)) - 1
+    let q_low = v(q)[last] lt v(q_b)[last]
+    let q_b_low = v(q_b)[last] lt v(q)[last]
+    let falling = q_low * v(q) + q_b_low * v(q_b)
     meas tran e_fall when v(e) = $&half fall = 1 >> measures.log
-    meas tran output_fall when lowest = $&half fall = 1 >> measures.log
+    meas tran output_fall when falling = $&half fall = last >> measures.log
     meas tran crossing when leading = $&half rise = 1 from = $&release >> measures.log
     meas tran a_at_crossing find v(xdut.a) at = $&crossing >> measures.log
     meas tran b_at_crossing find v(xdut.b) at = $&crossing >> measures.log
