@@ -152,10 +152,10 @@ def judge(bench, hand, bands=BANDS):
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(root=ROOT):
+def simulate(folder=ROOT / RUNS):
     where = corner(CORNER)
-    netlist = root / CDL
-    folder = root / RUNS
+    netlist = ROOT / CDL
+    folder = Path(folder)
     for stale in (sense_sizing.POINTS_FILE, "operating_points.txt"):
         for run_folder in (folder / "transient", folder / "op"):
             (run_folder / stale).unlink(missing_ok=True)
