@@ -6,8 +6,10 @@
 * ---------------------------------------------------------------------------
 * timeline
 * ---------------------------------------------------------------------------
+* The tail is on for 2 ns before E falls, as the TAIL, RESET and PLATE steps
+* of the macro give it, so that the diode loads have settled at release.
 .param tail    = 1n
-.param lead    = 0.5n
+.param lead    = 2n
 .param ramp    = 50p
 .param release = {tail + lead}
 .param settled = {release + 2.5n}

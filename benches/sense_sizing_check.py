@@ -26,9 +26,9 @@ CORNER     = "tt"
 DIFFERENCE = 22       # mV, PHI above TH
 MODE       = 800      # mV
 
-# The 0.5 ns lead of the bench leaves the diode loads still falling, so the
-# transient runs once more with a lead long enough for the operating point
-# to hold. The figures are measured by the bench's own deck and post script.
+# The transient runs once more with a lead long enough for the operating
+# point to hold to the last picoampere. The figures are measured by the
+# bench's own deck and post script.
 LONG_LEAD = "20n"
 POINT     = f"phi{DIFFERENCE}_cm{MODE}"
 
@@ -99,9 +99,11 @@ def op_deck(where, netlist):
 def estimates(values):
     """Supply current from the load branches, and each input's gate charge from its capacitances.
 
-    Before TAIL an input has no channel. After TAIL it is in triode, where
-    its intrinsic capacitance (Cgs and Cgd less the overlaps) times the
-    mean overdrive along the channel gives the inversion charge. The
+    Before TAIL an input has no channel. After TAIL its intrinsic
+    capacitance (Cgs and Cgd less the overlaps) times the mean overdrive
+    along the channel gives the inversion charge: vgt - vds/2 in triode,
+    and vgt in saturation, where the intrinsic capacitance is two thirds of
+    the gate's and the channel charge two thirds of Cox W L vgt. The
     overlaps take their share from the falls of S and of the drain. The
     depletion charge is left out.
     """
@@ -113,10 +115,11 @@ def estimates(values):
 
         if values[f"before_{device}_vgt"] >= 0:
             raise CheckError(f"{device} conducts before TAIL (vgt {values[f'before_{device}_vgt']:g} V)")
-        if not 0 < after("vds") < after("vdss"):
-            raise CheckError(f"{device} is not in triode after TAIL (vds {after('vds'):g} V, vdss {after('vdss'):g} V)")
+        if not 0 < after("vds"):
+            raise CheckError(f"{device} has no drain bias after TAIL (vds {after('vds'):g} V)")
         intrinsic = after("cgs") + after("cgd") - after("cgsol") - after("cgdol")
-        channel = intrinsic * (after("vgt") - after("vds") / 2)
+        overdrive = after("vgt") - after("vds") / 2 if after("vds") < after("vdss") else after("vgt")
+        channel = intrinsic * overdrive
         overlap = (after("cgsol") * (values["before_s"] - values["after_s"])
                    + after("cgdol") * (values[f"before_{drain}"] - values[f"after_{drain}"]))
         charges[side] = channel + overlap

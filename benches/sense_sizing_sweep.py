@@ -46,6 +46,10 @@ CANDIDATES = {
           "cross": (2, 0.6, 1)},
     "C": {"input": (8, 0.5, 4), "tail": (1, 0.5, 1), "diode": (4, 0.6, 4), "mirror": (8, 0.6, 8),
           "cross": (1.5, 0.5, 1)},
+    "D": {"input": (8, 0.5, 8), "tail": (1, 0.5, 1), "diode": (4, 0.5, 4), "mirror": (8, 0.5, 8),
+          "cross": (2, 0.5, 2)},
+    "E": {"input": (16, 0.25, 16), "tail": (0.3, 1, 1), "diode": (4, 0.5, 4), "mirror": (4, 0.5, 4),
+          "cross": (2, 0.5, 2)},
     "chosen": None,     # the committed CDL
 }
 

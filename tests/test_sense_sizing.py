@@ -252,8 +252,8 @@ CDL_TEXT = (ROOT / "cells/sttl_sense_x1.cdl").read_text()
 
 def test_sizes_of_the_committed_cdl():
     sizes = sense_sizing_sweep.cdl_sizes(CDL_TEXT)
-    assert sizes == {"input": (8, 0.5, 8), "tail": (1, 0.5, 1), "diode": (4, 0.5, 4), "mirror": (8, 0.5, 8),
-                     "cross": (2, 0.5, 2)}
+    assert sizes == {"input": (16, 0.25, 16), "tail": (0.4, 1, 1), "diode": (4, 0.5, 4), "mirror": (4, 0.5, 4),
+                     "cross": (2, 0.3, 2)}
 
 
 def test_candidate_copy_changes_only_its_groups():
@@ -282,7 +282,7 @@ def test_sweep_deck_grid_and_parameters(tmp_path):
     assert deck.startswith("* sense_sizing ")
     assert "set modes = ( 600 800 950 1050 )" in deck
     assert "set senses = ( phi )" in deck and "set signs = ( 1 )" in deck
-    assert ".param lead = 20n" in deck and ".param lead    = 0.5n" not in deck
+    assert ".param lead = 20n" in deck and ".param lead    = 2n" not in deck
     assert f".include {tmp_path / 'gate.cdl'}" in deck
 
 
@@ -326,9 +326,15 @@ def test_estimates_by_hand():
     assert hand["th_charge"] == pytest.approx(24.0 * (0.19 - 0.06) + 3.5 * 0.50 + 3.5 * 0.75)
 
 
+def test_estimate_in_saturation_takes_the_whole_overdrive():
+    # vds just past vdss: the channel charge is the intrinsic capacitance times vgt
+    hand = sense_sizing_check.estimates(operating_points(after_xmi2_vds=0.201))
+    assert hand["th_charge"] == pytest.approx(24.0 * 0.19 + 3.5 * 0.50 + 3.5 * 0.75)
+
+
 @pytest.mark.parametrize("changes, message", [
     ({"before_xmi1_vgt": 0.0}, "xmi1 conducts before TAIL"),
-    ({"after_xmi2_vds": 0.2}, "xmi2 is not in triode"),
+    ({"after_xmi2_vds": 0.0}, "xmi2 has no drain bias"),
 ])
 def test_estimate_outside_its_region_fails(changes, message):
     with pytest.raises(sense_sizing_check.CheckError, match=message):
