@@ -6,7 +6,8 @@ SHELL       := /bin/bash
 PYTHON      ?= python3
 SIGNOFF     ?= signoff
 ROW_CELLS    = cw_unit fn_reset sttl_engen sttl_join3
-CELLS        = $(ROW_CELLS) cw_unit_row4
+UNTIMED      = sttl_sense_x1
+CELLS        = $(ROW_CELLS) $(UNTIMED) cw_unit_row4
 LOGIC_CELLS  = sttl_engen sttl_join3
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
@@ -26,7 +27,7 @@ build: deps
 	@$(STAGE) $(PYTHON) -m udtally.build $(CELLS)
 
 extract: build
-	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(ROW_CELLS)
+	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(ROW_CELLS) $(UNTIMED)
 
 characterise: extract
 	@$(STAGE) { $(PYTHON) -m udtally.characterise --jobs 2 $(ROW_CELLS) && \
@@ -44,7 +45,7 @@ views: build characterise
 # ----------------------------------------------------------------------------
 
 check-template: build
-	@$(STAGE) $(PYTHON) -m udtally.checks.template_check $(ROW_CELLS:%=build/gds/%.gds)
+	@$(STAGE) $(PYTHON) -m udtally.checks.template_check $(ROW_CELLS:%=build/gds/%.gds) $(UNTIMED:%=build/gds/%.gds)
 
 check-rules: deps
 	@$(STAGE) $(PYTHON) -m udtally.checks.rule_deck

@@ -31,7 +31,7 @@ def test_clean_template_cell_passes(tmp_path):
     assert template_check.check(draw(tmp_path)) == []
 
 
-@pytest.mark.parametrize("cell", ["cw_unit", "fn_reset", "sttl_engen", "sttl_join3"])
+@pytest.mark.parametrize("cell", ["cw_unit", "fn_reset", "sttl_engen", "sttl_join3", "sttl_sense_x1"])
 def test_library_cells_pass(tmp_path, cell):
     from udtally.build import CELLS
     path = tmp_path / f"{cell}.gds"

@@ -5,7 +5,7 @@
 import pytest
 
 from udtally import template
-from udtally.cells import cw_unit, nand_inverter, sttl_engen, sttl_join3
+from udtally.cells import cw_unit, nand_inverter, sttl_engen, sttl_join3, sttl_sense_x1
 from udtally.geometry import Drawing, diffusion, mim, mos, track_width
 from udtally.rules import rule
 from udtally.views.lef import LefError, write_lef
@@ -56,6 +56,30 @@ def test_two_pins_on_one_metal_fail(tmp_path):
     drawing.write(tmp_path / "bare.gds")
     with pytest.raises(LefError, match="share one piece"):
         write_lef(tmp_path / "bare.gds", "bare", {**PINS, "VDD2": ("INOUT", "POWER")}, tmp_path / "bare.lef")
+
+
+def test_inner_label_goes_to_obstruction(tmp_path):
+    drawing = bare(tmp_path)
+    drawing.rect("Metal1", 0.5, 1.0, 1.5, 1.4)
+    drawing.label("Metal1", "A", 1.0, 1.2)
+    drawing.write(tmp_path / "bare.gds")
+    text = write_lef(tmp_path / "bare.gds", "bare", PINS, tmp_path / "bare.lef", inner=("A",))
+    assert "PIN A" not in text
+    assert "RECT 0.5 1 1.5 1.4 ;" in text.split("  OBS", 1)[1]
+
+
+def test_inner_label_on_pin_metal_fails(tmp_path):
+    drawing = bare(tmp_path)
+    drawing.label("Metal1", "A", 1.0, template.VDD_Y)
+    drawing.write(tmp_path / "bare.gds")
+    with pytest.raises(LefError, match="inner labels A share one piece of Metal1 with pins VDD"):
+        write_lef(tmp_path / "bare.gds", "bare", PINS, tmp_path / "bare.lef", inner=("A",))
+
+
+def test_inner_label_that_is_a_pin_fails(tmp_path):
+    bare(tmp_path).write(tmp_path / "bare.gds")
+    with pytest.raises(LefError, match="inner labels T are also pins"):
+        write_lef(tmp_path / "bare.gds", "bare", PINS, tmp_path / "bare.lef", inner=("T",))
 
 
 def test_missing_and_garbled_layout_fail(tmp_path):
@@ -155,14 +179,14 @@ def metal1_signal_pins(tmp_path, module):
     name = module.__name__.rsplit(".", 1)[1]
     path = tmp_path / f"{name}.gds"
     module.build().write(path)
-    text = write_lef(path, name, module.PINS, tmp_path / f"{name}.lef")
+    text = write_lef(path, name, module.PINS, tmp_path / f"{name}.lef", inner=getattr(module, "LABELS", ()))
     for pin, (direction, use) in module.PINS.items():
         block = text.split(f"  PIN {pin}\n", 1)[1]
         if use == "SIGNAL" and "LAYER Metal1 ;" in block.split(f"  END {pin}", 1)[0]:
             yield pin, pin_region(text, pin)
 
 
-@pytest.mark.parametrize("module", [sttl_engen, sttl_join3])
+@pytest.mark.parametrize("module", [sttl_engen, sttl_join3, sttl_sense_x1])
 def test_signal_pins_sit_on_routing_tracks(tmp_path, module):
     pins = dict(metal1_signal_pins(tmp_path, module))
     assert set(pins) == {pin for pin in module.PINS if pin not in ("T", "VDD", "VSS")}

@@ -6,16 +6,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from udtally.cells import cw_unit, cw_unit_row4, fn_reset, sttl_engen, sttl_join3
+from udtally.cells import cw_unit, cw_unit_row4, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1
 from udtally.views.lef import LefError, site_lef, write_lef
 
 # cell name: (generator module, row cell)
 CELLS = {
-    "cw_unit":      (cw_unit,      True),
-    "fn_reset":     (fn_reset,     True),
-    "sttl_engen":   (sttl_engen,   True),
-    "sttl_join3":   (sttl_join3,   True),
-    "cw_unit_row4": (cw_unit_row4, False),
+    "cw_unit":       (cw_unit,       True),
+    "fn_reset":      (fn_reset,      True),
+    "sttl_engen":    (sttl_engen,    True),
+    "sttl_join3":    (sttl_join3,    True),
+    "sttl_sense_x1": (sttl_sense_x1, True),
+    "cw_unit_row4":  (cw_unit_row4,  False),
 }
 
 
@@ -29,7 +30,7 @@ def build(names, out):
         drawing = module.build()
         path = gds_folder / f"{name}.gds"
         drawing.write(path)
-        write_lef(path, name, module.PINS, lef_folder / f"{name}.lef", row)
+        write_lef(path, name, module.PINS, lef_folder / f"{name}.lef", row, getattr(module, "LABELS", ()))
         print(f"{name}: {drawing.width} x {drawing.height} um, {path}")
 
 

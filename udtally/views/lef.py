@@ -71,13 +71,24 @@ def collect(layout, cell):
     return collected
 
 
-def macro_lines(layout, cell, pins, row=True):
+def macro_lines(layout, cell, pins, row=True, inner=()):
     unit = layout.dbu
     box = boundary(layout, cell)
     width, height = box.width() * unit, box.height() * unit
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{cell.name}: prBoundary does not start at the origin")
     collected = collect(layout, cell)
+
+    # names of inner nets stay in the layout for extraction; their metal is obstruction
+    stray = set(inner) & set(pins)
+    if stray:
+        raise LefError(f"{cell.name}: inner labels {', '.join(sorted(stray))} are also pins")
+    for metal, pieces in collected.items():
+        for polygon, names in pieces:
+            if names & set(inner) and names - set(inner):
+                raise LefError(f"{cell.name}: inner labels {', '.join(sorted(names & set(inner)))} share "
+                               f"one piece of {metal} with pins {', '.join(sorted(names - set(inner)))}")
+        collected[metal] = [(polygon, names - set(inner)) for polygon, names in pieces]
 
     found = {name for pieces in collected.values() for _, names in pieces for name in names}
     missing = set(pins) - found
@@ -125,9 +136,10 @@ def macro_lines(layout, cell, pins, row=True):
     return lines
 
 
-def write_lef(gds_path, name, pins, out_path, row=True):
+def write_lef(gds_path, name, pins, out_path, row=True, inner=()):
+    """LEF abstract of one cell; labels named in inner are net names, not pins."""
     layout, cell = read_cell(gds_path, name)
-    text = HEADER.format(name=name) + "\n" + "\n".join(macro_lines(layout, cell, pins, row)) + "\n\nEND LIBRARY\n"
+    text = HEADER.format(name=name) + "\n" + "\n".join(macro_lines(layout, cell, pins, row, inner)) + "\n\nEND LIBRARY\n"
     Path(out_path).write_text(text)
     return text
 
