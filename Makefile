@@ -5,10 +5,9 @@
 SHELL       := /bin/bash
 PYTHON      ?= python3
 SIGNOFF     ?= signoff
-ROW_CELLS    = cw_unit fn_reset sttl_engen sttl_join3
-UNTIMED      = sttl_sense_x1
-CELLS        = $(ROW_CELLS) $(UNTIMED) cw_unit_row4
-LOGIC_CELLS  = sttl_engen sttl_join3
+ROW_CELLS    = cw_unit fn_reset sttl_engen sttl_join3 sttl_sense_x1
+CELLS        = $(ROW_CELLS) cw_unit_row4
+LOGIC_CELLS  = sttl_engen sttl_join3 sttl_sense_x1
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
 .PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check datasheets \
@@ -28,7 +27,7 @@ build: deps
 	@$(STAGE) $(PYTHON) -m udtally.build $(CELLS)
 
 extract: build
-	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(ROW_CELLS) $(UNTIMED)
+	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(ROW_CELLS)
 
 characterise: extract
 	@$(STAGE) { $(PYTHON) -m udtally.characterise --jobs 2 $(ROW_CELLS) && \
@@ -46,7 +45,7 @@ views: build characterise
 # ----------------------------------------------------------------------------
 
 check-template: build
-	@$(STAGE) $(PYTHON) -m udtally.checks.template_check $(ROW_CELLS:%=build/gds/%.gds) $(UNTIMED:%=build/gds/%.gds)
+	@$(STAGE) $(PYTHON) -m udtally.checks.template_check $(ROW_CELLS:%=build/gds/%.gds)
 
 check-rules: deps
 	@$(STAGE) $(PYTHON) -m udtally.checks.rule_deck
