@@ -412,8 +412,14 @@ class SensePlan:
                 figures["constraints"].append({"pin": pin, "related": "E", "type": f"{kind}_falling",
                                                "rise_ns": rise, "fall_ns": fall})
 
-        # pin capacitance, charge over swing
+        # pin capacitance, charge over swing; the Liberty takes the mean of the
+        # enable states and the summary keeps each state for the decision budget
         swing = 2 * HALF_SWING
+        figures["input_capacitance_pf"] = {}
+        for enables, run in self.swaps.items():
+            state = " & ".join(["E" if enables[0] else "!E", "E_B" if enables[1] else "!E_B"])
+            charges = [abs(self.charge(run, f"{name}_{edge}", run.span)) for name in ("phi", "th") for edge in ("rise", "fall")]
+            figures["input_capacitance_pf"][state] = sum(charges) / len(charges) / swing * 1e12
         for pin in ("PHI", "TH"):
             for edge in ("rise", "fall"):
                 # PHI rises on the first swap and TH on the second

@@ -30,6 +30,11 @@ from pathlib import Path
 #   arcs                 list of arcs, below
 #   input_energy         list of {pin, when, rise_fj, fall_fj}: energy per input
 #                        edge over slews_ns, in a side state that toggles no output
+#   input_capacitance_pf {enable state: PHI and TH charge over swing} of a sense
+#                        gate, whose Liberty capacitance is the mean of these
+#   constraints          list of {pin, related, type, rise_ns, fall_ns} of a
+#                        sense gate: setup_falling and hold_falling to E
+#   statetable           {inputs, nodes, table} of a sense gate
 #   leakage_nw           {Liberty condition of an input state: leakage}; a cell
 #                        without logic gives its legal states alone
 #   cell_leakage_nw      mean of the states

@@ -435,6 +435,18 @@ def table_sections(description, inputs):
                 raise DatasheetError(f"{description['source']}: a [[tables]] entry has no {key}")
         path = inputs.path(entry["csv"])
         comments, header, rows = read_table(path)
+        for column, wanted in entry.get("keep", {}).items():
+            if column not in header:
+                raise DatasheetError(f"{path}: no column {column} to keep rows by")
+            rows = [row for row in rows if row[header.index(column)] in wanted]
+        if "columns" in entry:
+            missing = [column for column in entry["columns"] if column not in header]
+            if missing:
+                raise DatasheetError(f"{path}: no column {', '.join(missing)}")
+            picks = [header.index(column) for column in entry["columns"]]
+            header, rows = [header[at] for at in picks], [[row[at] for at in picks] for row in rows]
+        if not rows:
+            raise DatasheetError(f"{path}: no rows left to show")
         lines += heading(f"{index} {entry['title']}", "-")
         lines += paragraphs(" ".join(entry["intro"].split()))
         if comments:
