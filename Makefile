@@ -10,7 +10,7 @@ CELLS        = $(ROW_CELLS) cw_unit_row4
 LOGIC_CELLS  = sttl_engen sttl_join3
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check datasheets test clean
+.PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check datasheets mc test clean
 
 all: build check-template signoff hand-check
 
@@ -19,7 +19,7 @@ all: build check-template signoff hand-check
 # ----------------------------------------------------------------------------
 
 deps:
-	@$(PYTHON) -c "import gdstk, klayout.db, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import gdstk, klayout.db, matplotlib, pytest" 2>/dev/null || \
 	    $(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
 build: deps
@@ -67,6 +67,17 @@ test: build check-template check-rules pytest signoff hand-check
 # Figures come from the signoff run and characterisation of this checkout.
 datasheets: signoff
 	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS)
+
+# ----------------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------------
+
+# The extracted sense gate is used when build/extracted holds it.
+# MC_FLAGS=--schematic runs the hand CDL instead.
+MC_FLAGS ?=
+
+mc: deps
+	@$(STAGE) $(PYTHON) -m udtally.studies.sense_mc $(MC_FLAGS)
 
 clean:
 	rm -rf build

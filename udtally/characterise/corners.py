@@ -78,22 +78,29 @@ def pdk_root():
 
 # The sections and their order are those of signoff's own decks, so that both
 # simulate the same devices. The diode corner follows the transistors, with
-# tt for every process but ss and ff.
-def header(corner):
+# tt for every process but ss and ff. A Monte Carlo run gives mismatch_seed,
+# which takes the kit's mismatch section of the low-voltage MOS and seeds its
+# draws. Every other section stays as in signoff's decks.
+def header(corner, mismatch_seed=None):
     models = pdk_root() / KIT / "libs.tech/ngspice/models"
     diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    low_voltage, seed = f"mos_{corner.process}", 1
+    if mismatch_seed is not None:
+        if isinstance(mismatch_seed, bool) or not isinstance(mismatch_seed, int) or mismatch_seed < 1:
+            raise CornerError(f"mismatch seed {mismatch_seed!r} is not a whole number from 1")
+        low_voltage, seed = f"{low_voltage}_mismatch", mismatch_seed
     sections = [
-        ("cornerMOSlv.lib", f"mos_{corner.process}"),
+        ("cornerMOSlv.lib", low_voltage),
         ("cornerMOShv.lib", f"mos_{corner.process}"),
         ("cornerRES.lib",   f"res_{corner.res}"),
         ("cornerCAP.lib",   f"cap_{corner.cap}"),
         ("cornerHBT.lib",   f"hbt_{corner.hbt}"),
         ("cornerDIO.lib",   f"dio_{diode}"),
     ]
-    lines = [f"* run at {corner.describe()}"]
+    lines = [f"* run at {corner.describe()}" + ("" if mismatch_seed is None else f", mismatch seed {seed}")]
     lines += [f".lib {models / file} {section}" for file, section in sections]
     lines += [f".include {models / 'sg13g2_bondpad.lib'}",
-              ".option seed=1",
+              f".option seed={seed}",
               f".temp {corner.temp:g}",
               f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
