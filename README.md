@@ -22,7 +22,7 @@ The following tools must be on the machine.
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, benches, rebuilt views and planted faults |
 | ngspice, Magic, Netgen, KLayout | called by `signoff` |
 | IHP SG13G2 PDK under `$PDK_ROOT` | rule values, models and kit cells |
-| Python 3.11 with gdstk, klayout and pytest | generators, LEF writer, own checks and tests |
+| Python 3.11 with gdstk, klayout, matplotlib and pytest | generators, LEF writer, own checks, studies and tests |
 
 Only a run of `signoff run signoff/udtally.toml` whose last line reads SIGNOFF PASS is signed off. Until every part of the design is built, the run ends in SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason.
 
@@ -34,7 +34,7 @@ The following table lists the top-level folders.
 
 | folder | contents |
 |---|---|
-| `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, characteriser, datasheet generator, own checks |
+| `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, characteriser, datasheet generator, own checks, studies |
 | `cells/` | CDL of every cell, written by hand |
 | `lef/` | committed LEF abstracts, written by `udtally/views/lef.py` |
 | `lib/` | committed Liberty of the row cells at tt and ss, written by `udtally/characterise` |
@@ -42,7 +42,7 @@ The following table lists the top-level folders.
 | `benches/` | SPICE benches that `signoff` runs on the extracted netlists, and a hand-written delay deck |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
-| `doc/` | cell datasheets, design review table, CI stage times and characterisation |
+| `doc/` | cell datasheets, Monte Carlo results, design review table, CI stage times and characterisation |
 
 Generated layout goes to `build/` and is never committed. After a change to a generator, `make views` copies the rebuilt LEF into `lef/`, which `signoff` compares with the rebuilt one. `make views` also characterises the row cells again (`make characterise`) and copies the Liberty and Verilog into `lib/` and `verilog/`. The characterisation is described in `doc/characterisation.rst`.
 
@@ -68,3 +68,17 @@ Each built cell has a one-page datasheet, `doc/cells/NAME.rst` with its layout p
 | Liberty figures (logic cells) | `build/lib/udtally_tt.json` and `udtally_ss.json`, written by `python3 -m udtally.characterise` |
 
 Each datasheet names the command and the commit of the checkout that made its figures, with `-dirty` when tracked files other than the datasheets had changed. The generator cannot tell how old `values.csv` is, so `make datasheets` runs `signoff run` on the same checkout first, and the generator alone must only follow such a run.
+
+## 6 Studies
+
+`make mc` runs the Monte Carlo study of the sense gate sttl_sense_x1, `python3 -m udtally.studies.sense_mc`, at every corner of the limits file. Each sample is one ngspice process with the kit's mismatch models of the low-voltage MOS, one thread and its own run folder, and the seeds are 1 to N (200 by default). Within that process the offset of the sample is found by a bisection of PHI minus TH to 0.05 mV, and the gate is then run at applied offsets from 0 to 30 mV in steps of 2.5 mV with PHI above TH. A run counts as an error when Q_B does not fall. The error counts of these direct runs must agree with the counts implied by the bisected offsets, or the study stops. It prints σin beside a hand figure from the kit's threshold coefficients and a `.op` of the hand CDL, and a σin above the 3.5 mV of the decision budget is printed as a miss.
+
+The extracted netlist `build/extracted/sttl_sense_x1.spice` is simulated when it exists, and `make mc MC_FLAGS=--schematic` simulates the hand CDL instead. MC_FLAGS also takes `--samples`, `--jobs` (2 by default) and `--corner`. A failed run, a sample that does not resolve or a missing netlist stops the study. The outputs are listed in the following table.
+
+| output | contents | committed |
+|---|---|---|
+| `build/mc/sense_mc.csv` | offset of every sample and the outcome of each direct run | no |
+| `doc/cells/sttl_sense_x1_mc.csv` | error count and rate per corner and applied offset, with the mean, σin and hand figure of each corner and the generator, commit, netlist and sample count | yes |
+| `doc/cells/sttl_sense_x1_mc.png` | error rate against the applied offset at each corner, with the Gaussian of the measured mean and σin | yes |
+
+The committed table and plot come from the run of the hand CDL at commit 431589d, `make mc MC_FLAGS="--schematic --jobs 3"`, which took 26 minutes for 200 samples at each of tt and ss. They will be made again on the extracted netlist once the gate has a layout.
