@@ -11,7 +11,7 @@ LOGIC_CELLS  = sttl_engen sttl_join3 sttl_sense_x1
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
 .PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check datasheets \
-        sizing sizing-sweep sizing-check test clean
+        sizing sizing-sweep sizing-check mc test clean
 
 all: build check-template signoff hand-check
 
@@ -20,7 +20,7 @@ all: build check-template signoff hand-check
 # ----------------------------------------------------------------------------
 
 deps:
-	@$(PYTHON) -c "import gdstk, klayout.db, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import gdstk, klayout.db, matplotlib, pytest" 2>/dev/null || \
 	    $(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
 build: deps
@@ -84,6 +84,17 @@ sizing-sweep: deps
 
 sizing-check: deps
 	@$(STAGE) $(PYTHON) benches/sense_sizing_check.py
+
+# ----------------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------------
+
+# The extracted sense gate is used when build/extracted holds it.
+# MC_FLAGS=--schematic runs the hand CDL instead.
+MC_FLAGS ?=
+
+mc: deps
+	@$(STAGE) $(PYTHON) -m udtally.studies.sense_mc $(MC_FLAGS)
 
 clean:
 	rm -rf build
