@@ -15,7 +15,7 @@ from udtally.studies.sense_bench import APPLIED_MV, RESOLUTION_MV, STEPS, BenchE
 
 SENSE = CASES / "sense_mc"
 LOG   = SENSE / "tt_seed1.log"
-CDL   = ROOT / "cells" / "sttl_sense_x1.cdl"
+CDL   = SENSE / "gate.cdl"
 VDD   = 1.2
 
 
@@ -98,7 +98,7 @@ def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(sense_mc.StudyError, match="no extracted netlist of sttl_sense_x1.*--schematic"):
         sense_mc.netlist_of(False, tmp_path)
     path, text = sense_mc.netlist_of(True, tmp_path)
-    assert path == CDL and "hand CDL" in text
+    assert path == ROOT / "cells" / "sttl_sense_x1.cdl" and "hand CDL" in text
 
 
 # ----------------------------------------------------------------------------

@@ -18,14 +18,14 @@ CELL          = "sttl_sense_x1"
 COMMON_SHARE  = 0.75        # PHI, TH and T, as a share of VDD
 LOAD_FF       = 4.0         # on Q and on Q_B
 EDGE_NS       = 0.05
-E_B_RISE_NS   = 0.5         # the tail turns on 0.5 ns before E falls, as in the macro
-E_FALL_NS     = 1.0
+E_B_RISE_NS   = 0.1         # the tail settles for 2 ns before E falls, as the TAIL lead of the macro allows
+E_FALL_NS     = 2.1
 MAX_STEP_PS   = 5.0
 
 # Within 0.05 mV of its offset the gate holds A and B near 0.68 V at ss, 125 C,
 # so that Q and Q_B both fall for a while, and it took 1.5 ns to resolve. Every
 # run therefore lasts 4 ns past the fall of E.
-STOP_NS       = 5.0
+STOP_NS       = 6.1
 
 BRACKET_MV    = 51.2
 STEPS         = 11
