@@ -208,3 +208,74 @@ def test_corner_of_the_configuration_keeps_its_limits(tmp_path):
     (tmp_path / "config.toml").write_text('include = "limits.toml"\n[[corner]]\nname = "tt"\nlib = ["a.lib"]\n')
     _, corners = datasheet.read_config(tmp_path / "config.toml", tmp_path)
     assert corners["tt"] == {"name": "tt", "vdd": 1.2, "temp": 27, "lib": ["a.lib"]}
+
+
+# ----------------------------------------------------------------------------
+# Generated tables
+# ----------------------------------------------------------------------------
+
+TABLE = "# probe table, generated here\n# commit abc1234\ncorner,value\ntt,1\nss,2\n"
+
+
+def table_entry(tmp_path, text=TABLE, **keys):
+    (tmp_path / "probe.csv").write_text(text)
+    description = {"source": tmp_path / "probe.toml",
+                   "tables": [{"title": "Probe", "csv": str(tmp_path / "probe.csv"), "intro": "The probe."} | keys]}
+    return description, Inputs(root=tmp_path, out="out")
+
+
+def test_table_with_its_provenance(tmp_path):
+    lines, used = datasheet.table_sections(*table_entry(tmp_path))
+    text = "\n".join(lines)
+    assert text.startswith("6 Probe\n-------")
+    assert "probe table, generated here commit abc1234" in text
+    assert "   * - tt\n     - 1" in text and used == [tmp_path / "probe.csv"]
+
+
+def test_table_rows_kept_and_columns_picked(tmp_path):
+    lines, _ = datasheet.table_sections(*table_entry(tmp_path, keep={"corner": ["ss"]}, columns=["value"]))
+    text = "\n".join(lines)
+    assert "   * - 2" in text and "tt" not in text
+
+
+@pytest.mark.parametrize("keys, message", [
+    ({"keep": {"nokey": ["1"]}}, "no column nokey"),
+    ({"columns": ["value", "nokey"]}, "no column nokey"),
+    ({"keep": {"corner": ["ff"]}}, "no rows left"),
+    ({"image": "none.png"}, "no PNG picture"),
+])
+def test_table_entry_that_cannot_be_shown_fails(tmp_path, keys, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.table_sections(*table_entry(tmp_path, **keys))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner,value\ntt,1\n# late comment\n", "comment line after the data"),
+    ("corner,value\ntt,1,2\n", "unequal length"),
+    ("# only a comment\n", "no header and data rows"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.table_sections(*table_entry(tmp_path, text))
+
+
+def test_table_entry_without_its_keys_fails(tmp_path):
+    description, inputs = table_entry(tmp_path)
+    del description["tables"][0]["intro"]
+    with pytest.raises(DatasheetError, match="has no intro"):
+        datasheet.table_sections(description, inputs)
+
+
+def test_missing_table_fails(tmp_path):
+    description, inputs = table_entry(tmp_path)
+    (tmp_path / "probe.csv").unlink()
+    with pytest.raises(DatasheetError, match="no table"):
+        datasheet.table_sections(description, inputs)
+
+
+def test_constraint_table_in_picoseconds():
+    summaries = {"tt": {"constraints": {("PHI", "E", "setup_falling"): (0.197, 0.2)}},
+                 "ss": {"constraints": {("PHI", "E", "setup_falling"): (0.2375, 0.24)}}}
+    text = "\n".join(datasheet.constraint_lines(summaries))
+    assert "   * - PHI\n     - E\n     - setup falling\n     - 197 / 200\n     - 238 / 240" in text
+    assert datasheet.constraint_lines({"tt": {"constraints": {}}}) == []

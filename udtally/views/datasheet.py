@@ -453,6 +453,12 @@ def table_sections(description, inputs):
             lines += paragraphs(" ".join(comments))
         lines += list_table(header, rows)
         used.append(path)
+        if "image" in entry:
+            image = inputs.path(inputs.out) / entry["image"]
+            if not image.is_file() or image.read_bytes()[:8] != b"\x89PNG\r\n\x1a\n":
+                raise DatasheetError(f"{image}: no PNG picture")
+            lines += [f".. image:: {entry['image']}", f"   :width: {PICTURE_WIDTH}px", f"   :alt: {entry['title']}", ""]
+            used.append(image)
     return lines, used
 
 
