@@ -6,8 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from udtally.characterise.corners import header
-from udtally.characterise.simulate import (DELAY_THRESHOLD, LEAKAGE_GMIN, MAX_STEP_PS, OPTIONS, SETTLED, SLEW_LOWER,
-                                           SLEW_UPPER, Cell, Run, execute, node)
+from udtally.characterise.simulate import (DELAY_THRESHOLD, LEAKAGE_GMIN, OPTIONS, SETTLED, SLEW_LOWER, SLEW_UPPER,
+                                           Cell, Run, execute, node)
 
 # ----------------------------------------------------------------------------
 # Operating levels
@@ -24,17 +24,22 @@ OPEN_PINS          = ("S",)
 
 # The tail is on (E_B high) for LEAD_NS before E falls, as the TAIL step of
 # the macro gives it.
+# E stays low for SETTLE_NS, because the diode loads settle slowly at ss and
+# the precharge delay moves by 8 % when E rises after 3 ns. A decision with
+# the data at a setup or hold limit is judged DECIDE_NS after the later edge.
 LEAD_NS            = 0.5
-SETTLE_NS          = 3.0
+SETTLE_NS          = 5.0
+DECIDE_NS          = 4.0
 MARGIN_NS          = 0.1
+MAX_STEP_PS        = 5.0
 
 # Setup and hold are taken at the slew that signoff gives the edges which
 # lead up to a measurement, at the lightest load. Each bounds a push-out of
 # the decision by PUSH_OUT of its delay with the data far from the edge.
 CONSTRAINT_SLEW_NS = 0.05
 PUSH_OUT           = 0.10
-SEARCH_STEPS       = 12
-SEARCH_SPAN_NS     = (-0.4, 0.4)
+SEARCH_STEPS       = 9
+SEARCH_SPAN_NS     = (-0.2, 0.6)
 
 # ----------------------------------------------------------------------------
 # Liberty view
@@ -226,7 +231,7 @@ class SensePlan:
         early = gap_ns if kind == "setup" else -gap_ns
         fall_at = LEAD_NS + ramp + max(0.0, early)
         swap_at = fall_at - early
-        stop = max(fall_at, swap_at) + ramp + SETTLE_NS
+        stop = max(fall_at, swap_at) + ramp + DECIDE_NS
         phi_before = 1 - phi_after
         deck = Deck(self.cell, self.corner, f"{kind}, PHI to {phi_after} {gap_ns * 1000:.1f} ps from E falling",
                     self.loads[0], stop)
