@@ -49,7 +49,7 @@ def centred_cuts(low, high, size, space):
     """Lower edges of the cuts that fit between low and high, centred."""
     count = cut_count(high - low, size, space)
     used = count * size + (count - 1) * space
-    start = low + (high - low - used) / 2
+    start = snap(low + (high - low - used) / 2)
     return [snap(start + index * (size + space)) for index in range(count)]
 
 
