@@ -3,10 +3,11 @@
 # ============================================================================
 
 import math
+from collections import namedtuple
 from dataclasses import dataclass, field
 
 from udtally import template
-from udtally.geometry import Drawing, centred_cuts, track_width
+from udtally.geometry import Drawing, centred_cuts, gate_pitch
 from udtally.rules import rule, snap
 
 # ----------------------------------------------------------------------------
@@ -14,18 +15,25 @@ from udtally.rules import rule, snap
 # ----------------------------------------------------------------------------
 
 # sizes as in the schematic
-LENGTH         = 0.50
+INPUT_LENGTH   = 0.25
+TAIL_LENGTH    = 1.00
+TAIL_WIDTH     = 0.40
+LOAD_LENGTH    = 0.50
+CROSS_LENGTH   = 0.30
 SHORT_LENGTH   = 0.13
 FINGER         = 1.00
 INVERTER_NMOS  = 0.80
 INVERTER_PMOS  = 1.20
 
-INPUT_FINGERS  = 8
+INPUT_FINGERS  = 16
 LOAD_FINGERS   = 4
-MIRROR_FINGERS = 8
+MIRROR_FINGERS = 4
 
-# common-centroid finger order, P for XMI1 (PHI) and T for XMI2 (TH)
-INPUT_ORDER    = "PPTTTTPPPPTTTTPP"
+# Common-centroid finger order, P for XMI1 (PHI) and T for XMI2 (TH). Each
+# half mirrors into the other with P and T swapped, so a DP drain and a DT
+# drain flank the centre for the two risers, and linear and quadratic
+# gradients both cancel.
+INPUT_ORDER    = "TTPPPPTTPPTTTTPP" * 2
 
 PINS = {
     "PHI": ("INPUT",  "SIGNAL"),
@@ -40,13 +48,21 @@ PINS = {
     "VSS": ("INOUT",  "GROUND"),
 }
 
+# outputs are nodes of the statetable of the Liberty view
+FUNCTIONS = {"Q": "IQ", "Q_B": "IQB"}
+SENSE_GATE = True
+
 # inner net labels
 LABELS = ("A", "B", "DP", "DT")
 
 
 @dataclass
 class Sizes:
-    length:        float = LENGTH
+    input_length:  float = INPUT_LENGTH
+    tail_length:   float = TAIL_LENGTH
+    tail_width:    float = TAIL_WIDTH
+    load_length:   float = LOAD_LENGTH
+    cross_length:  float = CROSS_LENGTH
     short_length:  float = SHORT_LENGTH
     finger:        float = FINGER
     inverter_nmos: float = INVERTER_NMOS
@@ -60,94 +76,37 @@ class Gate:
     net: str
     length: float
     width: float
-    row: str          # contact row: low, high, middle or pmos
+    row: str                  # contact row: low, high, middle or pmos
+    contact: float = None     # x of the contact where it is off the gate centre
 
 
 @dataclass
 class Island:
-    first: int                    # vertical track of the first diffusion
-    nets: list                    # net of every diffusion, left to right
+    columns: list             # x of every diffusion, left to right
+    nets: list                # net of every diffusion
     gates: list = field(default_factory=list)
     pmos: bool = False
 
-    def column(self, index):
-        return self.first + 2 * index
+    def gate_x(self, index):
+        return snap((self.columns[index] + self.columns[index + 1]) / 2)
 
-    def gate_track(self, index):
-        return self.first + 2 * index + 1
+    def columns_of(self, net):
+        return [x for x, name in zip(self.columns, self.nets) if name == net]
 
-    @property
-    def last(self):
-        return self.column(len(self.nets) - 1)
+    def gates_of(self, net):
+        return [self.gate_x(index) for index, gate in enumerate(self.gates) if gate.net == net]
 
-
-# ----------------------------------------------------------------------------
-# Floor plan
-# ----------------------------------------------------------------------------
-
-def input_island(first, sizes):
-    """Input pair between a dummy gate and the tail, sources shared.
-
-    The dummy has its gate, source and drain on S, so that LVS drops it as a
-    shorted device, and the outer fingers at both ends see the same poly pitch
-    and a continuous diffusion.
-    """
-    order = sizes.input_order
-    pairs = [order[index:index + 2] for index in range(0, len(order), 2)]
-    if any(len(pair) != 2 or pair[0] != pair[1] or pair[0] not in "PT" for pair in pairs):
-        raise ValueError(f"input order {order!r} must be pairs PP and TT that share a drain")
-    if order.count("P") != INPUT_FINGERS or order.count("T") != INPUT_FINGERS:
-        raise ValueError(f"input order {order!r} must hold {INPUT_FINGERS} fingers of each input")
-    long = sizes.length, sizes.finger
-    nets = ["S", "S"]
-    gates = [Gate("dummy", "S", *long, "low")]
-    for pair in pairs:
-        device, gate, drain, row = ("XMI1", "PHI", "DP", "low") if pair[0] == "P" else ("XMI2", "TH", "DT", "high")
-        nets += [drain, "S"]
-        gates += [Gate(device, gate, *long, row), Gate(device, gate, *long, row)]
-    nets.append("VSS")
-    gates.append(Gate("XMT", "E_B", *long, "high"))
-    return Island(first, nets, gates)
+    def moved(self, offset):
+        return Island([snap(x + offset) for x in self.columns], self.nets,
+                      [Gate(gate.device, gate.net, gate.length, gate.width, gate.row,
+                            None if gate.contact is None else snap(gate.contact + offset)) for gate in self.gates],
+                      self.pmos)
 
 
-def plan(sizes):
-    """NMOS and PMOS islands; returns them with the centre column of the input pair.
-
-    The cross-coupled pair is split into two islands beside the input pair, with
-    XMX1 outside and XMX2 inside on both sides (A B B A). Both hold devices share
-    one island, so that E stays local.
-    """
-    long = sizes.length, sizes.finger
-    short = sizes.short_length
-    nmos = [Island(1, ["Q_B", "VSS"], [Gate("XMNA", "A", short, sizes.inverter_nmos, "middle")])]
-    nmos.append(Island(nmos[-1].last + 2, ["A", "VSS", "B"], [Gate("XMX1", "B", *long, "high"),
-                                                              Gate("XMX2", "A", *long, "high")]))
-    nmos.append(input_island(nmos[-1].last + 2, sizes))
-    nmos.append(Island(nmos[-1].last + 2, ["B", "VSS", "A"], [Gate("XMX2", "A", *long, "high"),
-                                                              Gate("XMX1", "B", *long, "high")]))
-    nmos.append(Island(nmos[-1].last + 2, ["A", "VSS", "B"], [Gate("XMH1", "E", short, sizes.finger, "high"),
-                                                              Gate("XMH2", "E", short, sizes.finger, "high")]))
-    nmos.append(Island(nmos[-1].last + 2, ["VSS", "Q"], [Gate("XMNB", "B", short, sizes.inverter_nmos, "middle")]))
-    centre = nmos[2].column(len(sizes.input_order) // 2 + 1)
-
-    # loads and mirrors about the centre
-    nets, gates = ["VDD"], []
-    for device, gate, drain, fingers in (("XMM1", "DP", "A", MIRROR_FINGERS), ("XMD1", "DP", "DP", LOAD_FINGERS),
-                                         ("XMD2", "DT", "DT", LOAD_FINGERS), ("XMM2", "DT", "B", MIRROR_FINGERS)):
-        for _ in range(fingers // 2):
-            nets += [drain, "VDD"]
-            gates += [Gate(device, gate, *long, "pmos"), Gate(device, gate, *long, "pmos")]
-    mirror = Island(centre - (len(nets) - 1), nets, gates, pmos=True)
-    pmos = [Island(nmos[0].first, ["Q_B", "VDD"], [Gate("XMPA", "A", short, sizes.inverter_pmos, "middle")], True),
-            mirror,
-            Island(nmos[-1].first, ["VDD", "Q"], [Gate("XMPB", "B", short, sizes.inverter_pmos, "middle")], True)]
-    if mirror.first < pmos[0].last + 2 or mirror.last > pmos[2].first - 2:
-        raise ValueError("the PMOS loads and mirrors are wider than the NMOS row")
-    return nmos, pmos, centre
-
+Finger = namedtuple("Finger", "device net x bottom top length")
 
 # ----------------------------------------------------------------------------
-# Rows
+# Spacings
 # ----------------------------------------------------------------------------
 
 CONTACT   = rule("Cnt.a")
@@ -158,6 +117,165 @@ VIA_SIDE  = VIA_HALF + rule("V1.c")                    # Metal1 beside a Via1
 VIA_END   = VIA_HALF + rule("V1.c1")                   # Metal1 and Metal2 beyond a via
 WIRE_HALF = VIA_HALF + rule("Vn.c")                    # Metal2 and Metal3 beside a via
 RAIL_TOP  = template.RAIL_WIDTH / 2
+
+ACTIV_END   = CONTACT / 2 + rule("Cnt.c")              # Activ beyond a column centre
+ISLAND_GAP  = snap(2 * ACTIV_END + rule("Act.b"))      # column to column across an Activ gap
+RISER_PITCH = snap(2 * WIRE_HALF + rule("Mn.b"))       # Metal2 risers side by side
+PAD_CLEAR   = snap(PAD_HALF + rule("M1.b") + VIA_SIDE)  # gate pad centre to a column centre
+WIRE_CLEAR  = snap(VIA_END + rule("M1.b") + VIA_SIDE)   # inverter gate via to its output column
+
+
+def long_pitch(length):
+    """Column pitch of an island whose gates and columns all carry risers."""
+    return max(gate_pitch(length), 2 * RISER_PITCH)
+
+
+def grid_up(x, origin):
+    """Least routing-grid x at or above x, where origin is a grid x."""
+    return snap(origin + template.SITE_WIDTH * math.ceil((x - origin) / template.SITE_WIDTH - 1e-9))
+
+
+def grid_down(x, origin):
+    return snap(origin + template.SITE_WIDTH * math.floor((x - origin) / template.SITE_WIDTH + 1e-9))
+
+
+def on_grid(x, origin):
+    steps = (x - origin) / template.SITE_WIDTH
+    return abs(steps - round(steps)) < 1e-6
+
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+
+
+@dataclass
+class Plan:
+    nmos: dict                # islands by role
+    pmos: dict
+    centre: float             # centre column of the input pair
+    pads: dict                # x of the PHI, TH, E_B and S pins
+    width: float
+
+
+def input_pairs(order):
+    pairs = [order[index:index + 2] for index in range(0, len(order), 2)]
+    if any(len(pair) != 2 or pair[0] != pair[1] or pair[0] not in "PT" for pair in pairs):
+        raise ValueError(f"input order {order!r} must be pairs PP and TT that share a drain")
+    if order.count("P") != INPUT_FINGERS or order.count("T") != INPUT_FINGERS:
+        raise ValueError(f"input order {order!r} must hold {INPUT_FINGERS} fingers of each input")
+    return pairs
+
+
+def input_island(sizes):
+    """Input pair between two dummies, centred at x = 0.
+
+    Both dummies have gate, source and drain on S, so that LVS drops them as
+    shorted devices, and the outer fingers see the same poly pitch and a
+    continuous diffusion as the inner ones.
+    """
+    pairs = input_pairs(sizes.input_order)
+    dummy = Gate("dummy", "S", sizes.input_length, sizes.finger, "high")
+    nets, gates = ["S", "S"], [dummy]
+    for pair in pairs:
+        device, gate, drain, row = ("XMI1", "PHI", "DP", "low") if pair[0] == "P" else ("XMI2", "TH", "DT", "high")
+        nets += [drain, "S"]
+        gates += [Gate(device, gate, sizes.input_length, sizes.finger, row)] * 2
+    nets.append("S")
+    gates.append(Gate("dummy", "S", sizes.input_length, sizes.finger, "low"))
+    pitch = gate_pitch(sizes.input_length)
+    half = (len(nets) - 1) // 2
+    return Island([snap((index - half) * pitch) for index in range(len(nets))], nets, gates)
+
+
+def plan_about(sizes, origin):
+    """Floor plan with the input pair centred at x = 0 and the routing grid through origin."""
+    inputs = input_island(sizes)
+    outer = inputs.columns[-1]
+    pins = [x for x in inputs.columns_of("S") if on_grid(x, origin)]
+    if not pins:
+        return None
+    pads = {"S": min(pins, key=abs), "TH": grid_up(outer + PAD_CLEAR, origin)}
+    pads["PHI"] = -pads["TH"]
+
+    # Tail and Q inverter share the VSS column. The E_B pin lands on the grid
+    # over the tail, and the tail contact goes as near it as the poly allows.
+    inverter = max(2 * WIRE_CLEAR, gate_pitch(sizes.short_length))
+    vss = snap(max(outer + gate_pitch(sizes.tail_length), pads["TH"] + PAD_CLEAR))
+    q = grid_up(vss + inverter, origin)
+    vss = snap(q - inverter)
+    spots = {grid_up(outer + PAD_CLEAR, origin), grid_down(vss - PAD_CLEAR, origin)}
+    middle = snap((outer + vss) / 2)
+    pads["E_B"] = max(spots, key=lambda x: (abs(x - pads["TH"]), -abs(x - middle)))
+    reach = max(0, sizes.tail_length / 2 - CONTACT / 2 - rule("Cnt.d"))
+    contact = snap(min(max(pads["E_B"], middle - reach), middle + reach))
+    tail = Gate("XMT", "E_B", sizes.tail_length, sizes.tail_width, "low", contact)
+    inverter_b = Gate("XMNB", "B", sizes.short_length, sizes.inverter_nmos, "middle")
+    inputs = Island(inputs.columns + [vss, q], inputs.nets + ["VSS", "Q"], inputs.gates + [tail, inverter_b])
+
+    # cross pair A B B A, XMX1 outside
+    cross = long_pitch(sizes.cross_length)
+    hold = long_pitch(sizes.short_length)
+    b = snap(q + ISLAND_GAP)
+    cross_right = Island([b, b + cross, b + 2 * cross], ["B", "VSS", "A"],
+                         [Gate("XMX2", "A", sizes.cross_length, sizes.finger, "high"),
+                          Gate("XMX1", "B", sizes.cross_length, sizes.finger, "high")])
+
+    # Left side from the outside in: Q_B inverter, hold pair, cross pair. Each
+    # inverter has its output beside the nearest riser of its input net, and
+    # both gate wires have the same length.
+    q_b = snap(min(pads["PHI"] - PAD_CLEAR, -outer - ISLAND_GAP)
+               - 2 * cross - ISLAND_GAP - 2 * hold - ISLAND_GAP)
+    q_b = grid_down(q_b, origin)
+    vss_a = snap(q_b - inverter)
+    a = snap(q_b + ISLAND_GAP)
+    holds = Island([a, a + hold, a + 2 * hold], ["A", "VSS", "B"],
+                   [Gate("XMH1", "E", sizes.short_length, sizes.finger, "high"),
+                    Gate("XMH2", "E", sizes.short_length, sizes.finger, "high")])
+    a = snap(a + 2 * hold + ISLAND_GAP)
+    cross_left = Island([a, a + cross, a + 2 * cross], ["A", "VSS", "B"],
+                        [Gate("XMX1", "B", sizes.cross_length, sizes.finger, "high"),
+                         Gate("XMX2", "A", sizes.cross_length, sizes.finger, "high")])
+    inverter_a = Island([vss_a, q_b], ["VSS", "Q_B"],
+                        [Gate("XMNA", "A", sizes.short_length, sizes.inverter_nmos, "middle")])
+    nmos = {"inverter_a": inverter_a, "hold": holds, "cross_left": cross_left, "inputs": inputs,
+            "cross_right": cross_right}
+
+    # loads and mirrors about the centre
+    load = long_pitch(sizes.load_length)
+    nets, gates = ["VDD"], []
+    for device, gate, drain, fingers in (("XMM1", "DP", "A", MIRROR_FINGERS), ("XMD1", "DP", "DP", LOAD_FINGERS),
+                                         ("XMD2", "DT", "DT", LOAD_FINGERS), ("XMM2", "DT", "B", MIRROR_FINGERS)):
+        for _ in range(fingers // 2):
+            nets += [drain, "VDD"]
+            gates += [Gate(device, gate, sizes.load_length, sizes.finger, "pmos")] * 2
+    half = (len(nets) - 1) // 2
+    mirror = Island([snap((index - half) * load) for index in range(len(nets))], nets, gates, pmos=True)
+    pmos = {"inverter_a": Island([vss_a, q_b], ["VDD", "Q_B"],
+                                 [Gate("XMPA", "A", sizes.short_length, sizes.inverter_pmos, "middle")], True),
+            "mirror": mirror,
+            "inverter_b": Island([vss, q], ["VDD", "Q"],
+                                 [Gate("XMPB", "B", sizes.short_length, sizes.inverter_pmos, "middle")], True)}
+    if mirror.columns[0] - ISLAND_GAP < q_b - 1e-9 or mirror.columns[-1] + ISLAND_GAP > vss + 1e-9:
+        raise ValueError("the PMOS loads and mirrors are wider than the NMOS row")
+
+    # Q_B on the first track that leaves the Activ margin at the left side
+    least = template.ACTIVE_MARGIN + ACTIV_END + q_b - vss_a
+    centre = snap(grid_up(least, template.vertical_track(0)) - q_b)
+    right = centre + cross_right.columns[-1] + ACTIV_END + template.ACTIVE_MARGIN
+    width = snap(math.ceil(right / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)
+    return Plan({role: island.moved(centre) for role, island in nmos.items()},
+                {role: island.moved(centre) for role, island in pmos.items()},
+                centre, {pin: snap(x + centre) for pin, x in pads.items()}, width)
+
+
+def plan(sizes):
+    """The narrower floor plan of the two ways the routing grid can lie under the input pair."""
+    plans = [found for found in (plan_about(sizes, origin) for origin in (template.SITE_WIDTH / 2, 0.0)) if found]
+    return min(plans, key=lambda found: found.width)
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
 
 
 def column_metal(y0, y1):
@@ -183,9 +301,9 @@ def last_track_below(y):
 
 @dataclass
 class Rows:
-    low: float          # centre of the low gate contacts (PHI, dummy)
+    low: float          # centre of the low gate contacts (PHI, right dummy, tail)
     nmos: float         # bottom of the NMOS Activ
-    high: float         # centre of the high gate contacts (TH, tail, cross pair, hold)
+    high: float         # centre of the high gate contacts (TH, left dummy, cross pair, hold)
     high_pad: tuple     # y extent of a high gate pad
     landing: float      # Metal1 track of the Via1 landings on the high pads
     middle: float       # centre of the inverter gate contacts and their wires
@@ -206,6 +324,11 @@ def rows(sizes):
     if sizes.inverter_nmos > sizes.finger:
         raise ValueError(f"inverter NMOS of {sizes.inverter_nmos} um is wider than the fingers of "
                          f"{sizes.finger} um, whose gate contacts lie just above them")
+    if sizes.tail_width > sizes.finger:
+        raise ValueError(f"tail of {sizes.tail_width} um is wider than the input fingers of {sizes.finger} um, "
+                         f"with which it shares a diffusion")
+    if sizes.tail_width < CONTACT + 2 * rule("Cnt.c") - 1e-9:
+        raise ValueError(f"tail of {sizes.tail_width} um is too narrow for a contact")
 
     # high pads hold a pin landing
     high_bottom = snap(max(top + rule("Cnt.e"), column_metal(nmos, top)[1] + rule("M1.b")))
@@ -227,12 +350,32 @@ def rows(sizes):
                 snap(strap_top - CONTACT / 2), pmos_top)
 
 
+def strap_spot(gates, middle):
+    """Routing-grid x nearest middle for a pin landing on a gate strap.
+
+    The landing either merges with a gate pad or clears it by M1.b, to avoid
+    a Metal1 notch between the two.
+    """
+    merged, clear = PAD_HALF + VIA_SIDE, PAD_HALF + rule("M1.b") + VIA_SIDE
+    spot = grid_down(min(gates) - merged, template.vertical_track(0))
+    spots = []
+    while spot <= max(gates) + merged + 1e-9:
+        nearest = min(abs(spot - gate) for gate in gates)
+        if nearest <= merged + 1e-9 or nearest >= clear - 1e-9:
+            spots.append(spot)
+        spot = snap(spot + template.SITE_WIDTH)
+    return min(spots, key=lambda x: abs(x - middle))
+
+
+def check_lengths(sizes):
+    for name in ("input_length", "tail_length", "load_length", "cross_length", "short_length"):
+        value = getattr(sizes, name)
+        if value < rule("Gat.a") - 1e-9:
+            raise ValueError(f"{name.replace('_', ' ')} of {value} um is below Gat.a ({rule('Gat.a')} um)")
+
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
-
-def x_of(track):
-    return template.vertical_track(track)
 
 
 def box_of(box):
@@ -243,12 +386,13 @@ class Sense:
     """The sense gate being drawn, with the columns and fingers it placed."""
 
     def __init__(self, name, sizes):
-        self.nmos, self.pmos, self.centre = plan(sizes)
+        check_lengths(sizes)
         self.rows = rows(sizes)
-        self.drawing = Drawing(name, track_width(self.nmos[-1].last))
+        self.plan = plan(sizes)
+        self.drawing = Drawing(name, self.plan.width)
         self.drawing.fingers = []
-        self.columns = {}       # (track, pmos): (net, Metal1 box over the diffusion contacts)
-        self.contacts = set()   # (track, row) of every gate contact
+        self.columns = {}       # (x, pmos): (net, Metal1 box over the diffusion contacts)
+        self.contacts = set()   # (x, row) of every gate contact
 
     def rect(self, *args, **options):
         return self.drawing.rect(*args, **options)
@@ -259,97 +403,90 @@ class Sense:
         return self.rows.nmos, snap(self.rows.nmos + width)
 
     def island(self, island):
-        end = CONTACT / 2 + rule("Cnt.c")
         for index, gate in enumerate(island.gates):
             y0, y1 = self.activ_span(island, gate.width)
-            self.rect("Activ", x_of(island.column(index)) - end, y0, x_of(island.column(index + 1)) + end, y1)
+            self.rect("Activ", island.columns[index] - ACTIV_END, y0, island.columns[index + 1] + ACTIV_END, y1)
             self.gate(island, index, gate)
-        for index, net in enumerate(island.nets):
+        for index, (x, net) in enumerate(zip(island.columns, island.nets)):
             beside = [gate.width for position, gate in enumerate(island.gates) if position in (index - 1, index)]
             y0, y1 = self.activ_span(island, max(beside))
-            x = x_of(island.column(index))
             self.drawing.cuts("Cont", x - CONTACT / 2, y0 + rule("Cnt.c"), x + CONTACT / 2, y1 - rule("Cnt.c"))
             low, high = column_metal(y0, y1)
             box = self.rect("Metal1", x - VIA_SIDE, low, x + VIA_SIDE, high)
-            self.columns[(island.column(index), island.pmos)] = (net, box)
+            self.columns[(x, island.pmos)] = (net, box)
 
     def gate(self, island, index, gate):
-        track = island.gate_track(index)
-        x = x_of(track)
+        x = island.gate_x(index)
+        contact_x = x if gate.contact is None else gate.contact
         y0, y1 = self.activ_span(island, gate.width)
-        contact_y = {"low": self.rows.low, "high": self.rows.high, "middle": self.rows.middle,
-                     "pmos": self.rows.pmos_strap}[gate.row]
+        contact_y = self.row_y(gate.row)
         reach = CONTACT / 2 + rule("Cnt.d")
         bottom = min(y0 - rule("Gat.c"), contact_y - reach)
         top = max(y1 + rule("Gat.c"), contact_y + reach)
         self.rect("GatPoly", x - gate.length / 2, bottom, x + gate.length / 2, top)
         if gate.length < 2 * reach:
-            self.rect("GatPoly", x - reach, contact_y - reach, x + reach, contact_y + reach)
-        self.drawing.fingers.append((gate.device, gate.net, x, y0, y1))
-        if (track, gate.row) not in self.contacts:
-            self.rect("Cont", x - CONTACT / 2, contact_y - CONTACT / 2, x + CONTACT / 2, contact_y + CONTACT / 2)
-            self.contacts.add((track, gate.row))
+            self.rect("GatPoly", contact_x - reach, contact_y - reach, contact_x + reach, contact_y + reach)
+        self.drawing.fingers.append(Finger(gate.device, gate.net, x, y0, y1, gate.length))
+        if (contact_x, gate.row) not in self.contacts:
+            self.rect("Cont", contact_x - CONTACT / 2, contact_y - CONTACT / 2,
+                      contact_x + CONTACT / 2, contact_y + CONTACT / 2)
+            self.contacts.add((contact_x, gate.row))
 
-    def column(self, track, pmos=False):
-        return self.columns[(track, pmos)][1]
+    def row_y(self, row):
+        return {"low": self.rows.low, "high": self.rows.high, "middle": self.rows.middle,
+                "pmos": self.rows.pmos_strap}[row]
 
-    def tracks_of(self, island, net):
-        return [island.column(index) for index, name in enumerate(island.nets) if name == net]
+    def column(self, x, pmos=False):
+        return self.columns[(x, pmos)][1]
 
-    def gates_of(self, island, net):
-        return [island.gate_track(index) for index, gate in enumerate(island.gates) if gate.net == net]
-
-    def via(self, cut, track, y):
-        x = x_of(track)
+    def via(self, cut, x, y):
         self.rect(cut, x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
 
-    def metal2(self, track, y0, y1):
+    def metal2(self, x, y0, y1):
         """A vertical Metal2 wire over the via centres from y0 to y1, long enough for Mn.d."""
         y0, y1 = sorted((y0, y1))
         low, high = y0 - VIA_END, y1 + VIA_END
         least = least_length(rule("Mn.d"), 2 * WIRE_HALF)
         if high - low < least:
-            middle = (low + high) / 2
-            low, high = middle - least / 2, middle + least / 2
-        x = x_of(track)
+            low = snap((low + high - least) / 2)
+            high = low + least
         self.rect("Metal2", x - WIRE_HALF, low, x + WIRE_HALF, high)
 
-    def top_metal2(self, track, y0, y1):
+    def top_metal2(self, x, y0, y1):
         """Metal2 up to a via at y1 near the cell top, its pad long along x to keep Mn.b to the row above."""
-        x = x_of(track)
         self.rect("Metal2", x - WIRE_HALF, y0, x + WIRE_HALF, y1 + WIRE_HALF)
         self.rect("Metal2", x - VIA_END, y1 - WIRE_HALF, x + VIA_END, y1 + WIRE_HALF)
 
     def metal3(self, y, first, last):
-        """A horizontal Metal3 wire over the via centres on two tracks."""
-        self.rect("Metal3", x_of(first) - VIA_END, y - WIRE_HALF, x_of(last) + VIA_END, y + WIRE_HALF)
+        """A horizontal Metal3 wire over the via centres from x first to x last."""
+        self.rect("Metal3", first - VIA_END, y - WIRE_HALF, last + VIA_END, y + WIRE_HALF)
 
-    def gate_pad(self, track, y0, y1):
-        x = x_of(track)
+    def gate_pad(self, x, y0, y1):
         return self.rect("Metal1", x - PAD_HALF, y0, x + PAD_HALF, y1)
 
-    def gate_strap(self, tracks, y):
-        return self.rect("Metal1", x_of(min(tracks)) - PAD_HALF, y - CONTACT / 2,
-                         x_of(max(tracks)) + PAD_HALF, y + CONTACT / 2)
-
+    def gate_strap(self, xs, y):
+        return self.rect("Metal1", min(xs) - PAD_HALF, y - CONTACT / 2, max(xs) + PAD_HALF, y + CONTACT / 2)
 
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 
+
 def draw(name="sttl_sense_x1", sizes=None):
     """The sense gate on the row template; raises ValueError when a size cannot be drawn."""
-    sense = Sense(name, sizes or Sizes())
-    drawing, rows, centre = sense.drawing, sense.rows, sense.centre
-    inverter_a, cross_left, inputs, cross_right, hold, inverter_b = sense.nmos
-    mirror = sense.pmos[1]
+    sizes = sizes or Sizes()
+    sense = Sense(name, sizes)
+    drawing, rows, layout = sense.drawing, sense.rows, sense.plan
+    centre, pads = layout.centre, layout.pads
+    inputs, mirror = layout.nmos["inputs"], layout.pmos["mirror"]
     pitch = template.TRACK_PITCH
     drawing.template()
 
-    for island in sense.nmos + sense.pmos:
+    for island in list(layout.nmos.values()) + list(layout.pmos.values()):
         sense.island(island)
-    nmos_middle = snap((sense.column(inputs.first).y0 + sense.column(inputs.first).y1) / 2)
-    pmos_column = sense.column(mirror.first, True)
+    first = sense.column(inputs.columns[0])
+    nmos_middle = snap((first.y0 + first.y1) / 2)
+    pmos_column = sense.column(mirror.columns[0], True)
     pmos_middle = snap((pmos_column.y0 + pmos_column.y1) / 2)
 
     # supplies
@@ -363,23 +500,24 @@ def draw(name="sttl_sense_x1", sizes=None):
     # Input pair
     # ------------------------------------------------------------------------
 
-    # dummy gate on S
-    dummy = sense.gates_of(inputs, "S")[0]
-    outer, inner = sense.column(dummy - 1), sense.column(dummy + 1)
-    drawing.rect("Metal1", outer.x0, rows.low - CONTACT / 2, inner.x1, rows.low + CONTACT / 2)
-    for box in (outer, inner):
-        drawing.rect("Metal1", box.x0, rows.low - CONTACT / 2, box.x1, box.y1)
+    # Dummies tie to the outer columns, the left one on the TH row and the
+    # right one on the PHI row, so that both straps can run out to their pins.
+    dummies = [index for index, gate in enumerate(inputs.gates) if gate.device == "dummy"]
+    for index, outer in zip(dummies, (inputs.columns[0], inputs.columns[dummies[-1] + 1])):
+        dummy, y = inputs.gate_x(index), sense.row_y(inputs.gates[index].row)
+        side = 1 if dummy > outer else -1
+        drawing.rect("Metal1", outer - side * VIA_SIDE, y - CONTACT / 2, dummy + side * PAD_HALF, y + CONTACT / 2)
+        box = sense.column(outer)
+        drawing.rect("Metal1", box.x0, min(box.y0, y - CONTACT / 2), box.x1, max(box.y1, y + CONTACT / 2))
 
-    # PHI and TH straps of equal length
-    fingers = sense.gates_of(inputs, "PHI") + sense.gates_of(inputs, "TH")
-    phi_strap = sense.gate_strap(fingers, rows.low)
-    th_strap = sense.gate_strap(fingers, rows.high)
-    phi_pin = min(sense.gates_of(inputs, "PHI"), key=lambda track: abs(track - centre))
-    drawing.pin("Metal1", "PHI", x_of(phi_pin) - PAD_HALF, phi_strap.y0,
-                x_of(phi_pin) + PAD_HALF, first_track_above(phi_strap.y1 + VIA_END) + VIA_END)
-    th_pin = min(sense.gates_of(inputs, "TH"), key=lambda track: abs(track - centre))
-    drawing.pin("Metal1", "TH", x_of(th_pin) - PAD_HALF, last_track_below(th_strap.y0 - VIA_END) - VIA_END,
-                x_of(th_pin) + PAD_HALF, th_strap.y1)
+    # PHI and TH straps of equal length, each out to its pin past the end of the island
+    fingers = inputs.gates_of("PHI") + inputs.gates_of("TH")
+    phi_strap = sense.gate_strap([pads["PHI"], max(fingers)], rows.low)
+    th_strap = sense.gate_strap([min(fingers), pads["TH"]], rows.high)
+    drawing.pin("Metal1", "PHI", pads["PHI"] - PAD_HALF, phi_strap.y0,
+                pads["PHI"] + PAD_HALF, first_track_above(phi_strap.y1 + VIA_END) + VIA_END)
+    drawing.pin("Metal1", "TH", pads["TH"] - PAD_HALF, last_track_below(th_strap.y0 - VIA_END) - VIA_END,
+                pads["TH"] + PAD_HALF, th_strap.y1)
 
     # The VDD strip above the TH strap stands at the distance of the VSS rail
     # below the PHI strap, so that both inputs carry the same wiring capacitance.
@@ -396,48 +534,58 @@ def draw(name="sttl_sense_x1", sizes=None):
     lines = {"DP": snap(middle_y - pitch), "S": middle_y, "DT": snap(middle_y + pitch)}
     if lines["DT"] + WIRE_HALF + rule("Mn.b") > template.T_TRACK_Y - half_track + 1e-9:
         raise ValueError(f"{name}: no room for the DP, S and DT lines below the T track")
-    for index, net in enumerate(inputs.nets):
-        if net in lines and inputs.column(index) != dummy - 1:
-            track = inputs.column(index)
-            sense.via("Via1", track, nmos_middle)
-            sense.metal2(track, nmos_middle, lines[net])
-            sense.via("Via2", track, lines[net])
-    drains = sense.tracks_of(inputs, "DP") + sense.tracks_of(inputs, "DT")
-    for net in ("DP", "DT"):
-        sense.metal3(lines[net], min(drains), max(drains))
-    sources = [track for track in sense.tracks_of(inputs, "S") if track != dummy - 1]
-    sense.metal3(lines["S"], min(sources), max(sources))
+    for x, net in zip(inputs.columns, inputs.nets):
+        if net in lines:
+            sense.via("Via1", x, nmos_middle)
+            sense.metal2(x, nmos_middle, lines[net])
+            sense.via("Via2", x, lines[net])
+    for net in lines:
+        sense.metal3(lines[net], min(inputs.columns_of(net)), max(inputs.columns_of(net)))
 
     # The VSS line is tied on the tail source column, well above the rail,
     # because vias at the rail would meet those of the row below.
-    tail_source = sense.tracks_of(inputs, "VSS")[0]
-    drawing.rect("Metal3", x_of(min(drains) - 1) - VIA_END, floor_y - half_track,
-                 x_of(tail_source) + VIA_END, floor_y + half_track)
+    tail_source = inputs.columns_of("VSS")[0]
+    drawing.rect("Metal3", inputs.columns[0] - VIA_END, floor_y - half_track,
+                 tail_source + VIA_END, floor_y + half_track)
     column = sense.column(tail_source)
     sense.via("Via1", tail_source, snap(column.y0 + VIA_END))
     sense.metal2(tail_source, floor_y, snap(column.y0 + VIA_END))
     sense.via("Via2", tail_source, floor_y)
 
-    drawing.pin("Metal1", "S", *box_of(sense.column(centre)))
+    drawing.pin("Metal1", "S", *box_of(sense.column(pads["S"])))
+
+    # E_B over the tail contact
+    contact = next(gate.contact for gate in inputs.gates if gate.device == "XMT")
+    drawing.pin("Metal1", "E_B", min(pads["E_B"], contact) - PAD_HALF, rows.low - CONTACT / 2,
+                max(pads["E_B"], contact) + PAD_HALF, first_track_above(rows.low + CONTACT / 2 + VIA_END) + VIA_END)
 
     # ------------------------------------------------------------------------
     # Loads and mirrors
     # ------------------------------------------------------------------------
 
+    straps = {}
     for net in ("DP", "DT"):
-        sense.gate_strap(sense.gates_of(mirror, net), rows.pmos_strap)
-        for track in sense.tracks_of(mirror, net):
-            box = sense.column(track, True)
+        straps[net] = sense.gate_strap(mirror.gates_of(net), rows.pmos_strap)
+        for x in mirror.columns_of(net):
+            box = sense.column(x, True)
             drawing.rect("Metal1", box.x0, rows.pmos_strap - CONTACT / 2, box.x1, box.y0)
 
-    # DP and DT risers
+    # DP and DT risers on the drains next to the centre, the Via1 hung below
+    # the strap to keep clear of the PMOS columns
+    drain_risers = []
     for net, side in (("DP", -1), ("DT", 1)):
-        track = centre + 3 * side
-        x = x_of(track)
-        drawing.rect("Metal1", x - VIA_END, rows.pmos_strap - VIA_SIDE, x + VIA_END, rows.pmos_strap + VIA_SIDE)
-        sense.via("Via1", track, rows.pmos_strap)
-        sense.metal2(track, lines[net], rows.pmos_strap)
-        sense.via("Via2", track, lines[net])
+        drains = [x for x in inputs.columns_of(net) if side * (x - centre) > 0]
+        if not drains:
+            raise ValueError(f"input order {sizes.input_order!r} puts no {net} drain "
+                             f"{'left' if side < 0 else 'right'} of the centre")
+        x = min(drains, key=lambda drain: abs(drain - centre))
+        if not straps[net].x0 + VIA_SIDE <= x <= straps[net].x1 - VIA_SIDE:
+            raise ValueError(f"the {net} riser at {x} um misses the {net} strap of the PMOS row")
+        y = snap(straps[net].y1 - VIA_END)
+        drawing.rect("Metal1", x - VIA_SIDE, y - VIA_END, x + VIA_SIDE, straps[net].y1)
+        sense.via("Via1", x, y)
+        sense.metal2(x, lines[net], y)
+        drain_risers.append(x)
 
     # ------------------------------------------------------------------------
     # A and B on Metal3 over the PMOS row
@@ -454,74 +602,80 @@ def draw(name="sttl_sense_x1", sizes=None):
     line = {"A": snap(pmos_middle - spacing), "B": snap(pmos_middle + spacing)}
     top = line["B"]
     for net in ("A", "B"):
-        for track in sense.tracks_of(mirror, net):
-            box = sense.column(track, True)
+        for x in mirror.columns_of(net):
+            box = sense.column(x, True)
             landing = min(max(line[net], box.y0 + VIA_END), box.y1 - VIA_END)
-            sense.via("Via1", track, landing)
-            sense.metal2(track, landing, line[net])
-            sense.via("Via2", track, line[net])
+            sense.via("Via1", x, landing)
+            sense.metal2(x, landing, line[net])
+            sense.via("Via2", x, line[net])
 
     # Every riser runs up to the B line, so that A and B carry equal Metal2.
     risers = {"A": [], "B": []}
 
-    def riser(track, start, net):
-        sense.via("Via1", track, start)
-        sense.metal2(track, start, top)
-        sense.via("Via2", track, line[net])
-        risers[net].append(track)
+    def riser(x, start, net):
+        sense.via("Via1", x, start)
+        sense.metal2(x, start, top)
+        sense.via("Via2", x, line[net])
+        risers[net].append(x)
 
-    pads = {}
-    for island in (cross_left, cross_right, hold):
-        for index, net in enumerate(island.nets):
+    for role in ("cross_left", "cross_right", "hold"):
+        island = layout.nmos[role]
+        for x, net in zip(island.columns, island.nets):
             if net in line:
-                riser(island.column(index), nmos_middle, net)
+                riser(x, nmos_middle, net)
         for index, gate in enumerate(island.gates):
-            track = island.gate_track(index)
-            pads[gate.net] = sense.gate_pad(track, *rows.high_pad)
+            x = island.gate_x(index)
+            sense.gate_pad(x, *rows.high_pad)
             if gate.net in line:
-                riser(track, rows.landing, gate.net)
+                riser(x, rows.landing, gate.net)
 
-    # hold gates and tail
-    sense.gate_strap(sense.gates_of(hold, "E"), rows.high)
-    drawing.pin("Metal1", "E", *box_of(pads["E"]))
-    tail = sense.gates_of(inputs, "E_B")[0]
-    drawing.pin("Metal1", "E_B", *box_of(sense.gate_pad(tail, *rows.high_pad)))
+    # hold gates, E pin nearest their common source
+    holds = layout.nmos["hold"]
+    sense.gate_strap(holds.gates_of("E"), rows.high)
+    spot = strap_spot(holds.gates_of("E"), holds.columns[1])
+    drawing.pin("Metal1", "E", spot - VIA_SIDE, rows.high_pad[0], spot + VIA_SIDE, rows.high_pad[1])
 
-    # output inverters
-    for island, output in ((inverter_a, "Q_B"), (inverter_b, "Q")):
-        gate = island.gates[0]
-        track = island.gate_track(0)
-        riser_track = min(risers[gate.net], key=lambda other: abs(other - track))
-        side = 1 if riser_track > track else -1
-        drawing.rect("Metal1", x_of(track) - side * PAD_HALF, rows.middle - VIA_SIDE,
-                     x_of(riser_track) + side * VIA_END, rows.middle + VIA_SIDE)
-        sense.via("Via1", riser_track, rows.middle)
-        column = sense.tracks_of(island, output)[0]
+    # Inverter gates reach the nearest riser of their net on Metal2, both by
+    # the same length; the Metal1 pad under the via grows away from the output.
+    pad_length = least_length(rule("M1.d"), 2 * VIA_SIDE)
+    for island, output in ((layout.nmos["inverter_a"], "Q_B"), (inputs, "Q")):
+        index = len(island.gates) - 1
+        gate = island.gates[index]
+        x = island.gate_x(index)
+        target = min(risers[gate.net], key=lambda other: abs(other - x))
+        away = 1 if island.columns_of(output)[0] < x else -1
+        drawing.rect("Metal1", x - away * VIA_END, rows.middle - VIA_SIDE,
+                     x - away * VIA_END + away * pad_length, rows.middle + VIA_SIDE)
+        sense.via("Via1", x, rows.middle)
+        side = 1 if target > x else -1
+        drawing.rect("Metal2", x - side * VIA_END, rows.middle - WIRE_HALF, target + side * WIRE_HALF,
+                     rows.middle + WIRE_HALF)
+        column = island.columns_of(output)[0]
         low, high = sense.column(column), sense.column(column, True)
         drawing.pin("Metal1", output, low.x0, low.y0, high.x1, high.y1)
 
     # A and B lines
-    ends = risers["A"] + risers["B"] + sense.tracks_of(mirror, "A") + sense.tracks_of(mirror, "B")
+    ends = risers["A"] + risers["B"] + mirror.columns_of("A") + mirror.columns_of("B")
     for y in line.values():
         sense.metal3(y, min(ends), max(ends))
 
     # VDD shields and their ties
-    supplies = [track for track in sense.tracks_of(mirror, "VDD")
-                if track not in ends and strip.x0 < x_of(track) < strip.x1]
-    ties = [supplies[0], min(supplies, key=lambda track: abs(track - centre)), supplies[-1]]
-    for track in ties:
-        sense.via("Via1", track, strip_y)
-        sense.via("Via1", track, shields[1])
-        sense.metal2(track, strip_y, shields[1])
-        sense.top_metal2(track, shields[1], shields[-1])
+    supplies = [x for x in mirror.columns_of("VDD") if x not in ends and strip.x0 < x < strip.x1
+                and all(abs(x - other) >= RISER_PITCH - 1e-9 for other in drain_risers)]
+    ties = [supplies[0], min(supplies, key=lambda x: abs(x - centre)), supplies[-1]]
+    for x in ties:
+        sense.via("Via1", x, strip_y)
+        sense.via("Via1", x, shields[1])
+        sense.metal2(x, strip_y, shields[1])
+        sense.top_metal2(x, shields[1], shields[-1])
         for y in shields:
-            sense.via("Via2", track, y)
+            sense.via("Via2", x, y)
     for y in shields:
         sense.metal3(y, min(ends + ties), max(ends + ties))
 
     # inner net names
     for net in LABELS:
-        box = sense.column(sense.tracks_of(mirror, net)[0], True)
+        box = sense.column(mirror.columns_of(net)[0], True)
         drawing.label("Metal1", net, *box.centre)
     return drawing
 
@@ -529,8 +683,8 @@ def draw(name="sttl_sense_x1", sizes=None):
 def centroids(drawing):
     """Mean x of the fingers of every device."""
     placed = {}
-    for device, _, x, _, _ in drawing.fingers:
-        placed.setdefault(device, []).append(x)
+    for finger in drawing.fingers:
+        placed.setdefault(finger.device, []).append(finger.x)
     return {device: sum(xs) / len(xs) for device, xs in placed.items()}
 
 
