@@ -61,10 +61,10 @@ def test_unit_tile_from_the_bench_figures(tmp_path):
 
 def test_input_capacitance_of_the_tail_on_state(tmp_path):
     summary = tmp_path / "udtally_tt.json"
-    summary.write_text(json.dumps({"cells": {"sttl_sense_x1": {"input_capacitance_pf": {"E & E_B": 0.034, "E & !E_B": 0.015}}}}))
+    summary.write_text(json.dumps({"cells": {"sttl_sense_x1": {"input_capacitance_pf": {"E & E_B, PHI alone": 0.034, "E & E_B": 0.048}}}}))
     assert budget.read_input_capacitance(summary) == pytest.approx(34.0)
-    summary.write_text(json.dumps({"cells": {"sttl_sense_x1": {"input_capacitance_pf": {"E & !E_B": 0.015}}}}))
-    with pytest.raises(budget.BudgetError, match="state E & E_B"):
+    summary.write_text(json.dumps({"cells": {"sttl_sense_x1": {"input_capacitance_pf": {"E & E_B": 0.048}}}}))
+    with pytest.raises(budget.BudgetError, match="state E & E_B, PHI alone"):
         budget.read_input_capacitance(summary)
     summary.write_text("{garbled")
     with pytest.raises(budget.BudgetError, match="garbled"):

@@ -152,7 +152,7 @@ class SensePlan:
                              f"not {' '.join(inputs)} and {' '.join(outputs)}")
         self.functions = dict(FUNCTIONS)
         self.supply = next(port for port, volts in supplies.items() if volts > 0)
-        self.edges, self.swaps, self.tail, self.leakage, self.constraints = {}, {}, None, None, {}
+        self.edges, self.swaps, self.step, self.tail, self.leakage, self.constraints = {}, {}, None, None, None, {}
 
     def common_figures(self):
         return {
@@ -315,20 +315,39 @@ class SensePlan:
         run.span = third * 1e-9
         return run
 
+    def step_run(self, tag):
+        """PHI steps up and down by the input swing with TH at T, E and E_B high: one node moving, as a plate step moves it."""
+        vdd, slew = self.corner.vdd, self.slews[1]
+        start = LEAD_NS + 2 * MARGIN_NS
+        steps = {"rise": start + SETTLE_NS / 3, "fall": start + 2 * SETTLE_NS / 3}
+        deck = Deck(self.cell, self.corner, "PHI steps with TH at T, E and E_B high", self.loads[0],
+                    steps["fall"] + SETTLE_NS / 3)
+        deck.source("E", f"{vdd:.6g}")
+        deck.source("E_B", f"{vdd:.6g}")
+        deck.source("TH", f"{HELD_SHARE * vdd:.6g}")
+        events = [(steps["rise"], input_volts(self.corner, 1), slew), (steps["fall"], input_volts(self.corner, 0), slew)]
+        deck.source("PHI", f"pwl({pwl(input_volts(self.corner, 0), events)})")
+        third = SETTLE_NS / 3
+        for edge, at in steps.items():
+            deck.charge(f"phi_{edge}", "PHI", at - third / 2, at + third / 2)
+        run = Run(f"{self.name} at {self.corner.name}, PHI steps alone", self.folder / tag, deck.text(), deck.measures)
+        run.span = third * 1e-9
+        return run
+
     def tail_run(self, tag):
         """E_B rises and falls with E high: the TAIL step and its return."""
         vdd, slew = self.corner.vdd, self.slews[1]
         rise_at, fall_at = LEAD_NS, LEAD_NS + SETTLE_NS
-        stop = fall_at + SETTLE_NS
-        deck = Deck(self.cell, self.corner, "E_B rises and falls with E high", self.loads[0], stop)
+        closes = fall_at + SETTLE_NS
+        deck = Deck(self.cell, self.corner, "E_B rises and falls with E high", self.loads[0], closes + MARGIN_NS)
         deck.source("E", f"{vdd:.6g}")
         deck.source("PHI", f"{input_volts(self.corner, 1):.6g}")
         deck.source("TH", f"{input_volts(self.corner, 0):.6g}")
         deck.source("E_B", f"pwl({pwl(0.0, [(rise_at, vdd, slew), (fall_at, 0.0, slew)])})")
         deck.charge("e_b_rise", "E_B", rise_at - MARGIN_NS, fall_at - MARGIN_NS)
-        deck.charge("e_b_fall", "E_B", fall_at - MARGIN_NS, stop)
+        deck.charge("e_b_fall", "E_B", fall_at - MARGIN_NS, closes)
         run = Run(f"{self.name} at {self.corner.name}, E_B rises and falls", self.folder / tag, deck.text(), deck.measures)
-        run.windows = {"rise": (rise_at - MARGIN_NS, fall_at - MARGIN_NS), "fall": (fall_at - MARGIN_NS, stop)}
+        run.windows = {"rise": (rise_at - MARGIN_NS, fall_at - MARGIN_NS), "fall": (fall_at - MARGIN_NS, closes)}
         return run
 
     def leakage_run(self):
@@ -378,6 +397,8 @@ class SensePlan:
             run = self.swap_charge_run(enables, f"swap.e{enables[0]}{enables[1]}")
             self.swaps[enables] = run
             yield run
+        self.step = self.step_run("PHI.step")
+        yield self.step
         self.tail = self.tail_run("E_B.ramp")
         yield self.tail
         yield self.leakage_run()
@@ -425,6 +446,8 @@ class SensePlan:
             state = " & ".join(["E" if enables[0] else "!E", "E_B" if enables[1] else "!E_B"])
             charges = [abs(self.charge(run, f"{name}_{edge}", run.span)) for name in ("phi", "th") for edge in ("rise", "fall")]
             figures["input_capacitance_pf"][state] = sum(charges) / len(charges) / swing * 1e12
+        charges = [abs(self.charge(self.step, f"phi_{edge}", self.step.span)) for edge in ("rise", "fall")]
+        figures["input_capacitance_pf"]["E & E_B, PHI alone"] = sum(charges) / len(charges) / swing * 1e12
         for pin in ("PHI", "TH"):
             for edge in ("rise", "fall"):
                 # PHI rises on the first swap and TH on the second

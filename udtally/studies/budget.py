@@ -31,8 +31,8 @@ STEERING_SHARE    = 0.015 * 3.5
 KICK_MV           = 2.0
 SIGMAS            = 4.0
 
-# The plates move while E is high and the tails are on.
-TAIL_ON_STATE     = "E & E_B"
+# The plates move one node while E is high and the tails are on.
+TAIL_ON_STATE     = "E & E_B, PHI alone"
 UNIT_ROW          = "unit_capacitance_low"
 OUT               = Path("doc/cells/src/sttl_sense_x1.budget.csv")
 GENERATOR         = "python3 -m udtally.studies.budget"
@@ -68,7 +68,7 @@ class Budget:
         unit = self.unit_mv
         return [
             ("unit tile Cu", self.unit_ff, "fF", "cw_unit_ac at tt"),
-            ("one live input with the tails on", self.input_ff, "fF", "characterisation at tt"),
+            ("one live input with the tails on", self.input_ff, "fF", "PHI stepped alone, characterisation at tt"),
             ("node capacitance Ctot", self.node_ff, "fF", f"{UNITS_PER_NODE} Cu, {LIVE_INPUTS} inputs, "
                                                           f"{SWITCH_WIRING_FF:g} fF of switch and wiring"),
             ("unit u at 1.2 V", unit, "mV", "VDD Cu / Ctot"),
