@@ -50,6 +50,8 @@ CANDIDATES = {
           "cross": (2, 0.5, 2)},
     "E": {"input": (16, 0.25, 16), "tail": (0.3, 1, 1), "diode": (4, 0.5, 4), "mirror": (4, 0.5, 4),
           "cross": (2, 0.5, 2)},
+    "F": {"input": (16, 0.25, 16), "tail": (0.4, 1, 1), "diode": (4, 0.5, 4), "mirror": (4, 0.5, 4),
+          "cross": (2, 0.3, 2)},
     "chosen": None,     # the committed CDL
 }
 

@@ -5,12 +5,12 @@
 XMI1 DP PHI S VSS sg13_lv_nmos w=16u l=0.25u ng=16 m=1
 XMI2 DT TH S VSS sg13_lv_nmos w=16u l=0.25u ng=16 m=1
 * tail switch, long so that it limits the current at high common mode
-XMT S E_B VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1 m=1
+XMT S E_B VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 m=1
 * diode loads and their mirrors into A and B
 XMD1 DP DP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=4 m=1
 XMD2 DT DT VDD VDD sg13_lv_pmos w=4u l=0.5u ng=4 m=1
-XMM1 A DP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=4 m=1
-XMM2 B DT VDD VDD sg13_lv_pmos w=4u l=0.5u ng=4 m=1
+XMM1 A DP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8 m=1
+XMM2 B DT VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8 m=1
 * cross-coupled pair
 XMX1 A B VSS VSS sg13_lv_nmos w=2u l=0.3u ng=2 m=1
 XMX2 B A VSS VSS sg13_lv_nmos w=2u l=0.3u ng=2 m=1

@@ -151,7 +151,7 @@ def test_width_is_whole_sites(tmp_path):
 
 @pytest.mark.parametrize("change", [
     {"finger": 1.055}, {"inverter_pmos": 1.55}, {"inverter_nmos": 1.0}, {"tail_width": 1.0},
-    {"tail_width": 0.3}, {"input_length": 0.13}, {"tail_length": 0.13}, {"cross_length": 0.13},
+    {"tail_width": 0.3}, {"input_length": 0.17}, {"tail_length": 0.13}, {"cross_length": 0.13},
     {"load_length": 0.13}, {"short_length": 0.13},
 ])
 def test_sizes_at_their_limits_draw(change):
@@ -175,6 +175,7 @@ def test_widest_finger_keeps_contact_space_and_metal2_area(tmp_path):
     ({"tail_width": 1.005}, "tail of 1.005 um is wider than the input fingers"),
     ({"tail_width": 0.295}, "tail of 0.295 um is too narrow for a contact"),
     ({"input_length": 0.125}, "input length of 0.125 um is below Gat.a"),
+    ({"input_length": 0.165}, "PMOS loads and mirrors are wider than the NMOS row"),
     ({"tail_length": 0.125}, "tail length of 0.125 um is below Gat.a"),
     ({"cross_length": 0.125}, "cross length of 0.125 um is below Gat.a"),
     ({"load_length": 0.125}, "load length of 0.125 um is below Gat.a"),

@@ -252,7 +252,7 @@ CDL_TEXT = (ROOT / "cells/sttl_sense_x1.cdl").read_text()
 
 def test_sizes_of_the_committed_cdl():
     sizes = sense_sizing_sweep.cdl_sizes(CDL_TEXT)
-    assert sizes == {"input": (16, 0.25, 16), "tail": (0.4, 1, 1), "diode": (4, 0.5, 4), "mirror": (4, 0.5, 4),
+    assert sizes == {"input": (16, 0.25, 16), "tail": (0.6, 1, 1), "diode": (4, 0.5, 4), "mirror": (8, 0.5, 8),
                      "cross": (2, 0.3, 2)}
 
 

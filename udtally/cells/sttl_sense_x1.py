@@ -17,7 +17,7 @@ from udtally.rules import rule, snap
 # sizes as in the schematic
 INPUT_LENGTH   = 0.25
 TAIL_LENGTH    = 1.00
-TAIL_WIDTH     = 0.40
+TAIL_WIDTH     = 0.60
 LOAD_LENGTH    = 0.50
 CROSS_LENGTH   = 0.30
 SHORT_LENGTH   = 0.13
@@ -27,7 +27,7 @@ INVERTER_PMOS  = 1.20
 
 INPUT_FINGERS  = 16
 LOAD_FINGERS   = 4
-MIRROR_FINGERS = 4
+MIRROR_FINGERS = 8
 
 # Common-centroid finger order, P for XMI1 (PHI) and T for XMI2 (TH). Each
 # half mirrors into the other with P and T swapped, so a DP drain and a DT
