@@ -4,7 +4,7 @@ Characterisation
 1 Method
 --------
 
-The row cells cw_unit, fn_reset, sttl_engen and sttl_join3 are characterised by ``udtally/characterise`` from the netlists that ``signoff extract`` writes to ``build/extracted``. The device models, supply and temperature of each corner are read from ``signoff/udtally.limits.toml``, so the decks load the same model sections as those of ``signoff``. Each corner gives one Liberty library holding every row cell, and a JSON summary for the datasheet beside it. The committed copies are ``lib/udtally_tt.lib`` and ``lib/udtally_ss.lib``. The test row cw_unit_row4 is no library cell and is not characterised.
+The row cells cw_unit, fn_reset, sttl_engen, sttl_join3 and sttl_sense_x1 are characterised by ``udtally/characterise`` from the netlists that ``signoff extract`` writes to ``build/extracted``. The device models, supply and temperature of each corner are read from ``signoff/udtally.limits.toml``, so the decks load the same model sections as those of ``signoff``. Each corner gives one Liberty library holding every row cell, and a JSON summary for the datasheet beside it. The committed copies are ``lib/udtally_tt.lib`` and ``lib/udtally_ss.lib``. The test row cw_unit_row4 is no library cell and is not characterised.
 
 T and the floating nodes N are held at 0.75·VDD (0.9 V at tt and 0.81 V at ss), the T bias of the macro, in every run that does not ramp them. The logic cells of the sign-off configuration must be given the same level, ``bias = {T = "0.75 * vdd"}``, so that ``signoff`` compares leakage at the same operating point. With T left open, its arcs check did not compare leakage in the states that the DC operating point loses.
 
@@ -249,9 +249,89 @@ The leakage of the committed libraries is given in the following table, in pW.
 
 The extracted tile has no DC path, so ngspice gives a leakage of exactly 0 in both states. Of the 81 pW of the closed switch at tt, 0.27 pW is drawn from VDD and almost all the rest is the gate current from N and T into R_B.
 
-5 Running
+5 Sense gates
+-------------
+
+sttl_sense_x1 stores a comparison on E falling, so its Liberty cell is a statetable of E, PHI and TH with the nodes IQ and IQB, and Q and Q_B are the functions IQ and IQB. E high sets both nodes, E falling stores PHI in IQ and TH in IQB, and E low holds them. The legal inputs are ``(PHI ^ TH) & (E | E_B)``, which leaves out PHI equal to TH and E and E_B both low. PHI and TH are driven 11 mV either side of 0.75·VDD, so that every figure is taken at the 22 mV that the macro must resolve, and S is left open, as in the macro, while T is held at 0.75·VDD. The sign-off configuration states the same levels, legal inputs and bias.
+
+The runs of the gate are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - Stimulus
+   * - E edges
+     - E_B high from the start, PHI and TH at a decision, E falls at 0.5 ns and rises 5 ns later, at every slew and load of the grid, once with PHI above TH and once below. E falling gives cell_fall of the output that falls, and E rising cell_rise (precharge).
+   * - setup and hold
+     - PHI and TH swap at a gap before (setup) or after (hold) E falls, at 50 ps slews and the lightest load. The gap is found by a bisection of nine steps between -0.2 and 0.6 ns.
+   * - input swap
+     - PHI and TH swap up and back in each legal enable state: precharge with the tail off, the TAIL lead, and evaluation.
+   * - input step
+     - PHI steps by the swing with TH at 0.75·VDD, E and E_B high, as a plate step moves one node.
+   * - tail
+     - E_B rises and falls with E high.
+   * - standing power
+     - one DC operating point of each of the six legal states, with the latch started on the side that PHI chose.
+
+The diode loads settle slowly at ss, and the precharge delay at ss moved by 8 % when E rose 3 ns after falling rather than 5 ns, so E stays low for 5 ns. The transients of the gate take steps of at most 5 ps, which moved no delay by more than 0.02 % against 2 ps.
+
+The quantities that differ from those of the other logic cells are defined in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Quantity
+     - Definition
+   * - setup
+     - the least time from PHI and TH at 50 % to E at 50 % at which the gate stores the new data, with the output that must stay high never below half the swing and the decision delay pushed out by at most 10 % of its delay with the data 0.6 ns early
+   * - hold
+     - the least time from E at 50 % to PHI and TH at 50 % at which the gate keeps the old data under the same conditions
+   * - output energy
+     - as for the other logic cells over a window that closes 5 ns after the edge, less the standing current of the state at the close, which is the current of the tail and mirrors while E is low or E and E_B are high
+   * - pin capacitance of PHI and TH
+     - charge over the 22 mV swing, the mean of the three input swap runs. The summary keeps each state and the input step separately, for the decision budget.
+   * - leakage
+     - power from VDD at the DC operating point; with the tail on this is the standing current of the gate, not a leakage
+
+The figures of the committed libraries, characterised at commit a2dd89e, at the middle grid point (0.15 ns, 8 fF) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - E falling to Q or Q_B falling (decision)
+     - 377 ps
+     - 746 ps
+   * - E rising to Q or Q_B rising (precharge)
+     - 233 ps
+     - 332 ps
+   * - setup of PHI and TH to E falling
+     - 289 ps
+     - 356 ps
+   * - hold of PHI and TH to E falling
+     - 33 ps
+     - 109 ps
+   * - PHI capacitance, mean of the enable states
+     - 44.5 fF
+     - 33.6 fF
+   * - PHI capacitance, stepped alone with the tails on
+     - 37.7 fF
+     - 29.6 fF
+   * - standing power, TAIL lead (E and E_B high)
+     - 233 µW
+     - 102 µW
+   * - standing power, evaluation (E low)
+     - 145 µW
+     - 64 µW
+
+6 Running
 ---------
 
-``make characterise`` extracts the row cells, characterises them at every corner of the limits file, writes the Verilog models of the logic cells to ``build/verilog`` and runs the hand-written deck ``benches/engen_delay_hand.sp``. ``make views`` then copies the results into ``lib/`` and ``verilog/``. A corner takes 117 ngspice runs, each in its own folder under ``build/characterise/CORNER``, two at a time on one thread each. Nine of them are runs of the cells without logic. On two cores shared with other work, tt took 66 s and ss took 60 s, and the whole target took 129 s.
+``make characterise`` extracts the row cells, characterises them at every corner of the limits file, writes the Verilog models of the logic cells to ``build/verilog`` and runs the hand-written deck ``benches/engen_delay_hand.sp``. ``make views`` then copies the results into ``lib/`` and ``verilog/``. A corner takes 147 ngspice runs, each in its own folder under ``build/characterise/CORNER``, two at a time on one thread each, and then 44 runs of the setup and hold searches of the sense gate, four searches two at a time. Nine of the runs are of the cells without logic and 30 of the sense gate. At commit a2dd89e, on two cores shared with other work, tt took 162 s and the whole target took 329 s.
 
 The hand-written deck drives Q of sttl_engen with Q_B high and T at 0.75·VDD, at 0.15 ns and 8 fF, and ``udtally/checks/hand_delay.py`` compares its Q to EO_B fall delay with cell_fall of the tt library. It must agree within 3 %, which separates cell_fall from cell_rise (100.9 ps against 113.5 ps at that point) and catches a factor of two. The run gave 113.45 ps in both.

@@ -75,6 +75,8 @@ Each built cell has a one-page datasheet, `doc/cells/NAME.rst` with its layout p
 | bench figures (cells without logic) | `build/signoff/udtally/spec/values.csv` of the last `signoff run signoff/udtally.toml`, limits from `signoff/` |
 | Liberty figures (logic cells) | `build/lib/udtally_tt.json` and `udtally_ss.json`, written by `python3 -m udtally.characterise` |
 
+A description may also list `[[tables]]`: generated CSV tables (the sizing, candidate, Monte Carlo and budget tables of the sense gate), each shown as a section with its provenance lines, optionally with some rows and columns only, and with a picture beside it.
+
 Each datasheet names the command and the commit of the checkout that made its figures, with `-dirty` when tracked files other than the datasheets had changed. The generator cannot tell how old `values.csv` is, so `make datasheets` runs `signoff run` on the same checkout first, and the generator alone must only follow such a run.
 
 ## 6 Studies
@@ -89,4 +91,6 @@ The extracted netlist `build/extracted/sttl_sense_x1.spice` is simulated when it
 | `doc/cells/sttl_sense_x1_mc.csv` | error count and rate per corner and applied offset, with the mean, σin and hand figure of each corner and the generator, commit, netlist and sample count | yes |
 | `doc/cells/sttl_sense_x1_mc.png` | error rate against the applied offset at each corner, with the Gaussian of the measured mean and σin | yes |
 
-The committed table and plot come from the run of the hand CDL at commit 431589d, `make mc MC_FLAGS="--schematic --jobs 3"`, which took 26 minutes for 200 samples at each of tt and ss. They will be made again on the extracted netlist once the gate has a layout.
+The committed table and plot come from the run of the extracted netlist named in the table's header.
+
+`python3 -m udtally.studies.budget` recomputes the decision budget of the architecture (section 3) with the unit tile of the last `signoff run` (`build/signoff/udtally/spec/values.csv`), the input capacitance of the sense gate from the tt characterisation (`build/lib/udtally_tt.json`, PHI stepped alone with the tails on) and the larger σin of `doc/cells/sttl_sense_x1_mc.csv`. It writes `doc/cells/src/sttl_sense_x1.budget.csv`, which the datasheet of the gate shows. The unit error, gate-load steering and kick residual keep the allowances of the architecture until the weights and pop73_timing benches exist.
