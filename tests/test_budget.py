@@ -2,6 +2,7 @@
 # test_budget.py   recomputed decision budget of the sense gate
 # ============================================================================
 
+import csv
 import json
 
 import pytest
@@ -76,3 +77,6 @@ def test_written_table_reads_back(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# sttl_sense_x1 decision budget") and lines[2] == "quantity,value,unit,source"
     assert "margin left,14.38,mV," in lines
+    rows = list(csv.reader(line for line in lines if not line.startswith("#")))
+    assert {len(row) for row in rows} == {4}
+    assert ["node capacitance Ctot", "300", "fF", "11 Cu, 5 inputs, 40 fF of switch and wiring"] in rows
