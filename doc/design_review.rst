@@ -21,7 +21,7 @@ The findings are listed in the following table.
      - At ss, half a unit is 15.75 to 20.25 mV. A 7 mV kick residual and 0.07 u of unit error leave 6.5 to 10.4 mV, and the kit's mismatch model gives about 10 mV of offset for a 1 µm × 0.3 µm pair.
      - serious
      - The margin is derived from the kit's mismatch coefficients: σin ≤ 3.5 mV, u ≈ 50 mV, a unit tile of about 12.5 fF and a node of about 300 fF.
-     - The unit tile is built: cw_unit_ac gives 13.13 fF at tt and 14.34 fF at ss (signoff run of this revision). The sizing bench, pop73_vectors and sense_mc are pending.
+     - The unit tile is built: cw_unit_ac gives 13.13 fF at tt and 14.34 fF at ss. sttl_sense_x1 is built, sized by its sizing bench and signed off. ``make mc`` on its hand CDL (200 samples per corner, commit a2dd89e) gives σin of 3.53 mV at tt and 3.29 mV at ss, against 3.5 mV; the hand figure from the kit's coefficients is 2.91 mV without the cross-coupled pair. With the extracted input load of 37.7 fF the recomputed budget leaves 11.8 mV, 3.35 σin, short of 4 σin. Both misses stand in signoff/pending. pop73_vectors and the macro part of sense_mc are pending.
    * - R2
      - A 2.1 fF unit needs a 1.05 fF half tile, a 0.82 µm square, below the 1.14 µm MIM width.
      - serious
@@ -51,7 +51,7 @@ The findings are listed in the following table.
      - Two serial engen chains of three cells cost about twelve gate delays, 1.4 to 1.8 ns at tt against 1.3 ns.
      - moderate
      - Completion of a layer is joined in parallel by sttl_join3. The targets are 1.6 ns at tt and 2.6 ns at ss until the timing bench restates them.
-     - sttl_engen and sttl_join3 are built and signed off with logic, liberty and arcs. At 0.15 ns and 8 fF their committed Liberty gives 101 ps from Q falling to EO_B rising and 192 ps from D1 rising to J_B rising at tt (130 ps and 294 ps at ss), so a layer's completion costs about 0.3 ns at tt and 0.42 ns at ss. pop73_timing is pending.
+     - sttl_engen and sttl_join3 are built and signed off with logic, liberty and arcs. At 0.15 ns and 8 fF their committed Liberty gives 101 ps from Q falling to EO_B rising and 192 ps from D1 rising to J_B rising at tt (130 ps and 294 ps at ss), so a layer's completion costs about 0.3 ns at tt and 0.42 ns at ss. sttl_sense_x1 decides in 377 ps at tt and 746 ps at ss (E falling to the falling output, 22 mV at 0.75·VDD, same point), so two layers of decisions with their completion take about 1.4 ns at tt and 2.3 ns at ss before the phase line and the output latches. At 0.6 V common mode the decision takes 1.30 ns at ss, 125 C (sizing bench, extracted). pop73_timing is pending.
    * - R8
      - 2 kΩ on a 112 fF node is 0.22 ns, so a 4 τ lead takes 0.9 ns at ss.
      - moderate
