@@ -101,6 +101,20 @@ def read_cell(name, build, logic=True):
     return module, ports, netlist
 
 
+def common_figures(cell, width, height):
+    """Size, held levels and empty capacitance tables of every cell."""
+    return {
+        "netlist":    str(cell.netlist),
+        "width_um":   width,
+        "height_um":  height,
+        "area_um2":   round(width * height, 6),
+        "held_v":     dict(cell.held),
+        "capacitance_pf": {},
+        "rise_capacitance_pf": {},
+        "fall_capacitance_pf": {},
+    }
+
+
 # ----------------------------------------------------------------------------
 # Runs of a cell
 # ----------------------------------------------------------------------------
@@ -231,17 +245,7 @@ class Plan:
         return output["delay"] * 1e9, output["slew"] * 1e9, measured["energy"] / len(measured["outputs"]) * 1e15
 
     def common_figures(self):
-        """Size, held levels and empty capacitance tables of every cell."""
-        return {
-            "netlist":    str(self.cell.netlist),
-            "width_um":   self.width,
-            "height_um":  self.height,
-            "area_um2":   round(self.width * self.height, 6),
-            "held_v":     dict(self.cell.held),
-            "capacitance_pf": {},
-            "rise_capacitance_pf": {},
-            "fall_capacitance_pf": {},
-        }
+        return common_figures(self.cell, self.width, self.height)
 
     def figures(self):
         vdd = self.corner.vdd
@@ -384,19 +388,10 @@ class AnalogPlan(Plan):
 
 def plan_of(name, corner, build, folder):
     """A SensePlan for a sense gate, a Plan for another logic cell, an AnalogPlan for any other."""
-    module = import_cell(name)
-    if getattr(module, "SENSE_GATE", False):
+    if getattr(import_cell(name), "SENSE_GATE", False):
         from udtally.characterise.sense import SensePlan
-        netlist = Path(build) / "extracted" / f"{name}.spice"
-        if not netlist.is_file():
-            raise CharacteriseError(f"{netlist}: no extracted netlist of {name} "
-                                    f"(run signoff extract signoff/udtally.toml {name})")
-        ports = subckt_ports(netlist, name)
-        pins = {pin.lower(): pin for pin in module.PINS}
-        if sorted(port.lower() for port in ports) != sorted(pins):
-            raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not the pins of {name}: {' '.join(module.PINS)}")
+        module, ports, netlist = read_cell(name, build)
         size = lef_size(Path(build) / "lef" / f"{name}.lef", name)
-        return SensePlan(name, corner, module, [pins[port.lower()] for port in ports], netlist, size, folder,
-                         SLEWS_NS, LOADS_FF)
+        return SensePlan(name, corner, module, ports, netlist, size, folder, SLEWS_NS, LOADS_FF)
     kind = Plan if has_logic(name) else AnalogPlan
     return kind(name, corner, build, folder)

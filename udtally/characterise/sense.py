@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from udtally.characterise.corners import header
+from udtally.characterise.measure import common_figures
 from udtally.characterise.simulate import (DELAY_THRESHOLD, LEAKAGE_GMIN, OPTIONS, SETTLED, SLEW_LOWER, SLEW_UPPER,
                                            Cell, Run, execute, node)
 
@@ -155,16 +156,7 @@ class SensePlan:
         self.edges, self.swaps, self.step, self.tail, self.leakage, self.constraints = {}, {}, None, None, None, {}
 
     def common_figures(self):
-        return {
-            "netlist":    str(self.cell.netlist),
-            "width_um":   self.width,
-            "height_um":  self.height,
-            "area_um2":   round(self.width * self.height, 6),
-            "held_v":     dict(self.cell.held),
-            "capacitance_pf": {},
-            "rise_capacitance_pf": {},
-            "fall_capacitance_pf": {},
-        }
+        return common_figures(self.cell, self.width, self.height)
 
     # ------------------------------------------------------------------------
     # E falls with the tail on, the gate decides, E rises
