@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. Each stage of ``.ci/run`` has
 2 Times
 -------
 
-The following table gives the stage times of the run on 2026-12-20 at commit 88e77d4, which builds cw_unit, fn_reset, sttl_engen, sttl_join3 and the test row cw_unit_row4, and characterises the four row cells at tt and ss. The Python packages were already present on the machine, so the install stage only checked them.
+The following table gives the stage times of the run on 2026-12-20 at commit 2fd84d5, which builds cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1 and the test row cw_unit_row4, and characterises the five row cells at tt and ss. The Python packages were already present on the machine, so the install stage only checked them.
 
 .. list-table::
    :header-rows: 1
@@ -25,19 +25,39 @@ The following table gives the stage times of the run on 2026-12-20 at commit 88e
      - 1 s (no routed block yet)
    * - signoff extract and characterisation
      - 12 min
-     - 95 s (extract 2 s, characterisation 93 s)
+     - 319 s (extract 3 s, characterisation 316 s)
    * - pytest and own checks
      - 4 min
-     - 6 s
+     - 17 s
    * - signoff run, faults included
      - 30 min
-     - 40 s
+     - 111 s
    * - whole run
      - 60 min
+     - 451 s
+
+The characterisation made 147 ngspice runs per corner on two jobs, and then the 44 runs of the setup and hold searches of sttl_sense_x1, 152 s at tt and 160 s at ss. The sense gate takes about two thirds of it: its 30 runs per corner hold E low for 5 ns on a netlist of 61 devices, and its searches run one step after another. Within ``signoff run``, DRC took 33 s, abutment 48 s, and arcs, logic and the benches 74 s, run side by side on the two cores. The four planted faults took 36 s, the logic fault of the sense gate among them.
+
+Earlier measurements of the same kind, before the sense gate, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Cells
+     - Characterisation
+     - Whole run
+   * - 9278570
+     - cw_unit, fn_reset
+     - none
+     - 55 s
+   * - 88e77d4
+     - and sttl_engen, sttl_join3
+     - 93 s
      - 145 s
+   * - d219b8b
+     - the same
+     - 129 s
+     - 188 s
 
-The characterisation made 117 ngspice runs per corner on two jobs, 45 s at tt and 46 s at ss, and the rest of the stage is the Verilog writer and the hand-written delay deck. Within ``signoff run``, DRC took 21 s, abutment 35 s, and arcs, logic and the benches 31 s, run side by side on the two cores. The two planted faults took 5 s.
-
-A second run, at commit d219b8b, took 129 s for the characterisation and 188 s in all, so the stage varies by about a third from run to run on this machine. Both stay far inside their caps.
-
-The previous measurement, on 2026-12-19 at commit 9278570 with cw_unit and fn_reset alone, gave 48 s for signoff run and 55 s for the whole run.
+The characterisation stage varies by about a third from run to run on this machine, and every stage stays inside its cap. The Monte Carlo study (``make mc``) and the sizing runs (``make sizing``) are not part of CI.
