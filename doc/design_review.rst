@@ -21,7 +21,7 @@ The findings are listed in the following table.
      - At ss, half a unit is 15.75 to 20.25 mV. A 7 mV kick residual and 0.07 u of unit error leave 6.5 to 10.4 mV, and the kit's mismatch model gives about 10 mV of offset for a 1 µm × 0.3 µm pair.
      - serious
      - The margin is derived from the kit's mismatch coefficients: σin ≤ 3.5 mV, u ≈ 50 mV, a unit tile of about 12.5 fF and a node of about 300 fF.
-     - The unit tile is built: cw_unit_ac gives 13.13 fF at tt and 14.34 fF at ss. sttl_sense_x1 is built, sized by its sizing bench and signed off. ``make mc`` on its hand CDL (200 samples per corner, commit a2dd89e) gives σin of 3.53 mV at tt and 3.29 mV at ss, against 3.5 mV; the hand figure from the kit's coefficients is 2.91 mV without the cross-coupled pair. With the extracted input load of 37.7 fF the recomputed budget leaves 11.8 mV, 3.35 σin, short of 4 σin. Both misses stand in signoff/pending. pop73_vectors and the macro part of sense_mc are pending.
+     - The unit tile is built: cw_unit_ac gives 13.13 fF at tt and 14.34 fF at ss. sttl_sense_x1 is built, sized by its sizing bench and signed off. ``make mc`` on its extracted netlist (200 samples per corner, commit a2dd89e) gives σin of 3.16 mV at tt and 2.90 mV at ss, within the 3.5 mV of the budget; the hand CDL gave 3.53 mV and 3.29 mV at the same commit, and the hand figure from the kit's coefficients is 2.91 mV without the cross-coupled pair. With the extracted input load of 37.7 fF the recomputed budget leaves 11.8 mV, 3.75 σin, short of 4 σin, and the miss stands in signoff/pending. pop73_vectors and the macro part of sense_mc are pending.
    * - R2
      - A 2.1 fF unit needs a 1.05 fF half tile, a 0.82 µm square, below the 1.14 µm MIM width.
      - serious
