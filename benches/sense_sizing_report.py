@@ -11,10 +11,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sense_sizing  # noqa: E402
 from post import BenchError  # noqa: E402
+from udtally import provenance  # noqa: E402
 
 CONFIG    = "signoff/udtally.toml"
 BENCH     = "sense_sizing"
@@ -119,15 +121,10 @@ def rows(folders):
 
 def run_commit(root=ROOT, output=OUTPUT):
     """Short commit, with -dirty when tracked files other than the table have changed."""
-    def git(*arguments):
-        done = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True)
-        if done.returncode != 0:
-            raise ReportError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    changes = git("status", "--porcelain", "--untracked-files=no", "--", ".", f":(exclude){output}")
-    return commit + ("-dirty" if changes else "")
+    try:
+        return provenance.run_commit(root, (str(output),))
+    except provenance.ProvenanceError as failure:
+        raise ReportError(str(failure)) from None
 
 
 def write_table(path, table, commit, netlist, jobs):

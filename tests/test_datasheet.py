@@ -279,3 +279,26 @@ def test_constraint_table_in_picoseconds():
     text = "\n".join(datasheet.constraint_lines(summaries))
     assert "   * - PHI\n     - E\n     - setup falling\n     - 197 / 200\n     - 238 / 240" in text
     assert datasheet.constraint_lines({"tt": {"constraints": {}}}) == []
+
+
+def test_commit_stamp_leaves_out_the_written_files(tmp_path):
+    import subprocess
+    from udtally import provenance
+
+    def git(*arguments):
+        subprocess.run(["git", "-C", str(tmp_path), *arguments], check=True, capture_output=True)
+
+    git("init", "-q")
+    git("config", "user.email", "probe@example.invalid")
+    git("config", "user.name", "probe")
+    (tmp_path / "out.csv").write_text("1\n")
+    (tmp_path / "source.py").write_text("1\n")
+    git("add", ".")
+    git("commit", "-qm", "probe")
+    (tmp_path / "out.csv").write_text("2\n")
+    assert not provenance.run_commit(tmp_path, ["out.csv"]).endswith("-dirty")
+    assert provenance.run_commit(tmp_path).endswith("-dirty")
+    (tmp_path / "source.py").write_text("2\n")
+    assert provenance.run_commit(tmp_path, ["out.csv"]).endswith("-dirty")
+    with pytest.raises(provenance.ProvenanceError, match="failed"):
+        provenance.run_commit(tmp_path / "nothere")

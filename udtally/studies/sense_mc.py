@@ -6,13 +6,13 @@ import argparse
 import csv
 import math
 import statistics
-import subprocess
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+from udtally import provenance
 from udtally.characterise.corners import ROOT, CornerError, corner, read_corners
 from udtally.characterise.simulate import Run, SimulationError, execute
 from udtally.studies import mismatch
@@ -147,16 +147,10 @@ def gaussian_rate(applied, mean, sigma):
 
 def run_commit(root=ROOT, outputs=()):
     """Short commit of the checkout, with -dirty when tracked files other than the outputs have changed."""
-    def git(*arguments):
-        result = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True)
-        if result.returncode != 0:
-            raise StudyError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-
-    excluded = [f":(exclude){Path(path).resolve().relative_to(Path(root).resolve())}" for path in outputs
-                if Path(path).resolve().is_relative_to(Path(root).resolve())]
-    changes = git("status", "--porcelain", "--untracked-files=no", "--", ".", *excluded)
-    return git("rev-parse", "--short", "HEAD") + ("-dirty" if changes else "")
+    try:
+        return provenance.run_commit(root, provenance.relative_patterns(root, outputs))
+    except provenance.ProvenanceError as failure:
+        raise StudyError(str(failure)) from None
 
 
 def write_samples(samples, path):

@@ -14,7 +14,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from udtally import template
+from udtally import provenance, template
 from udtally.characterise.measure import middle_point
 from udtally.views.lef import LefError, boundary, read_cell
 
@@ -290,16 +290,10 @@ def run_commit(root=ROOT, out="doc/cells"):
     The datasheets themselves are left out, so that writing one does not make
     the next one of the same run dirty.
     """
-    def git(*arguments):
-        result = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True)
-        if result.returncode != 0:
-            raise DatasheetError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    changes = git("status", "--porcelain", "--untracked-files=no", "--", ".",
-                  f":(exclude){out}/*.rst", f":(exclude){out}/*.png")
-    return commit + ("-dirty" if changes else "")
+    try:
+        return provenance.run_commit(root, (f"{out}/*.rst", f"{out}/*.png"))
+    except provenance.ProvenanceError as failure:
+        raise DatasheetError(str(failure)) from None
 
 
 # ----------------------------------------------------------------------------
