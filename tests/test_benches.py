@@ -21,10 +21,22 @@ def copy_case(tmp_path, name):
     return folder
 
 
+def chord_kohm(folder, offset):
+    for row in post.table(folder / "ron_sweep.txt"):
+        if row[0] == pytest.approx(offset):
+            return abs(row[1] / row[3]) / 1000
+    raise AssertionError(f"no sweep row at {offset}")
+
+
 def test_reset_figures():
     figures = fn_reset_dc.figures(CASES / "fn_reset_dc_run")
-    assert figures["ron_kohm"] == pytest.approx(0.91262)
-    assert figures["droop_mv"] == pytest.approx(0.0256)
+    assert figures["ron_kohm"] == pytest.approx(chord_kohm(CASES / "fn_reset_dc_run", -0.2))
+    assert figures["ron_kohm"] == pytest.approx(0.392933, rel=1e-5)
+    assert figures["settle_ns"] == pytest.approx(0.670251)
+    assert figures["droop_mv"] == pytest.approx(0.0869)
+    assert figures["off_pa"] == pytest.approx(3028.01)
+    assert figures["release_step_mv"] == pytest.approx(0.039)
+    assert figures["bare_t_fc"] == pytest.approx(14.4722)
 
 
 def test_worst_on_resistance_in_both_orders(tmp_path):
@@ -32,14 +44,49 @@ def test_worst_on_resistance_in_both_orders(tmp_path):
     sweep = folder / "ron_sweep.txt"
     rows = sweep.read_text().splitlines()
     sweep.write_text("\n".join(reversed(rows)) + "\n")
-    assert fn_reset_dc.figures(folder)["ron_kohm"] == pytest.approx(0.91262)
+    assert fn_reset_dc.figures(folder)["ron_kohm"] == pytest.approx(0.392933, rel=1e-5)
 
 
-def test_worst_droop_in_both_orders(tmp_path):
+def test_on_resistance_near_zero_takes_the_slope(tmp_path):
+    folder = copy_case(tmp_path, "fn_reset_dc_run")
+    (folder / "ron_sweep.txt").write_text(
+        " 0.0 0.0 0.0 1e-15 0.0 2.5e+02\n"
+        " 0.1 0.1 0.1 -1e-03 0.1 9.0e+01\n")
+    assert fn_reset_dc.figures(folder)["ron_kohm"] == pytest.approx(0.25)
+    (folder / "ron_sweep.txt").write_text(
+        " 0.0 0.0 0.0 1e-15 0.0 2.5e+02\n"
+        " 0.1 0.1 0.1 -1e-04 0.1 9.0e+01\n")
+    assert fn_reset_dc.figures(folder)["ron_kohm"] == pytest.approx(1.0)
+
+
+def test_on_resistance_without_current_fails(tmp_path):
+    folder = copy_case(tmp_path, "fn_reset_dc_run")
+    (folder / "ron_sweep.txt").write_text(" 0.1 0.1 0.1 0 0.1 9.0e+01\n")
+    with pytest.raises(post.BenchError, match="no current"):
+        fn_reset_dc.figures(folder)
+
+
+@pytest.mark.parametrize("figure, high, low, expected", [
+    ("droop_mv", "droop_high_mv = 0.0161", "droop_low_mv = 0.0869", 0.0869),
+    ("settle_ns", "settle_high_ns = 0.592982", "settle_low_ns = 0.670251", 0.670251),
+    ("off_pa", "off_high_pa = 570.27", "off_low_pa = 3028.01", 3028.01),
+])
+def test_worst_side_in_both_orders(tmp_path, figure, high, low, expected):
     folder = copy_case(tmp_path, "fn_reset_dc_run")
     log = folder / "run.log"
-    log.write_text(log.read_text().replace("droop_high_mv = -0.009", "droop_high_mv = -0.04"))
-    assert fn_reset_dc.figures(folder)["droop_mv"] == pytest.approx(0.04)
+    text = log.read_text()
+    high_value, low_value = high.split(" = ")[1], low.split(" = ")[1]
+    swapped = text.replace(high, "SWAP").replace(low, low.split(" = ")[0] + " = " + high_value)
+    log.write_text(swapped.replace("SWAP", high.split(" = ")[0] + " = " + low_value))
+    assert fn_reset_dc.figures(folder)[figure] == pytest.approx(expected)
+    assert fn_reset_dc.figures(CASES / "fn_reset_dc_run")[figure] == pytest.approx(expected)
+
+
+def test_negative_droop_counts_by_size(tmp_path):
+    folder = copy_case(tmp_path, "fn_reset_dc_run")
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("droop_high_mv = 0.0161", "droop_high_mv = -0.1"))
+    assert fn_reset_dc.figures(folder)["droop_mv"] == pytest.approx(0.1)
 
 
 def test_missing_sweep_fails(tmp_path):
@@ -57,21 +104,36 @@ def test_garbled_sweep_fails(tmp_path):
     (folder / "ron_sweep.txt").write_text(" -2.0e-01  9.1e+02\n -1.0e-01\n")
     with pytest.raises(post.BenchError, match="unequal"):
         fn_reset_dc.figures(folder)
+    (folder / "ron_sweep.txt").write_text(" -2.0e-01  9.1e+02\n")
+    with pytest.raises(post.BenchError, match="not 6"):
+        fn_reset_dc.figures(folder)
     (folder / "ron_sweep.txt").write_text("\n")
     with pytest.raises(post.BenchError, match="no data"):
         fn_reset_dc.figures(folder)
 
 
 @pytest.mark.parametrize("line, replacement, message", [
-    ("droop_low_mv = 0.0256\n", "", "no line for droop_low_mv"),
-    ("droop_low_mv = 0.0256", "droop_low_mv = 0.02x56", "no number"),
+    ("droop_low_mv = 0.0869\n", "", "no line for droop_low_mv"),
+    ("droop_low_mv = 0.0869", "droop_low_mv = 0.08x69", "no number"),
+    ("settle_low_ns = 0.670251\n", "", "no line for settle_low_ns"),
+    ("bare_step_mv = 44.4301", "bare_step_mv = nan", "not finite"),
 ])
-def test_missing_or_garbled_droop_line_fails(tmp_path, line, replacement, message):
+def test_missing_or_garbled_line_fails(tmp_path, line, replacement, message):
     folder = copy_case(tmp_path, "fn_reset_dc_run")
     log = folder / "run.log"
     log.write_text(log.read_text().replace(line, replacement))
     with pytest.raises(post.BenchError, match=message):
         fn_reset_dc.figures(folder)
+
+
+def test_bare_switch_of_the_deck_is_the_drawn_switch():
+    from udtally.cells import fn_reset
+    deck = (ROOT / "benches/fn_reset_dc.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith("xmp0 "))
+    words = dict(word.split("=") for word in line.split() if "=" in word)
+    assert float(words["w"].rstrip("u")) == pytest.approx(fn_reset.SWITCH_WIDTH)
+    assert float(words["l"].rstrip("u")) == pytest.approx(fn_reset.LENGTH)
+    assert int(words["ng"]) == fn_reset.FINGERS
 
 
 def test_tile_ratio_error():
@@ -112,4 +174,4 @@ def test_main_prints_figures(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "fn_reset_dc_run"))
     assert post.main(fn_reset_dc.figures) == 0
     printed = capsys.readouterr().out
-    assert "ron_kohm = 0.91262" in printed and "droop_mv = 0.0256" in printed
+    assert "ron_kohm = 0.392933" in printed and "droop_mv = 0.0869" in printed

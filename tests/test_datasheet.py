@@ -165,7 +165,7 @@ def test_description_must_name_every_pin(tmp_path):
 
 def test_description_field_from_module(tmp_path):
     description = datasheet.describe("fn_reset", datasheet.module_of("fn_reset"), Inputs())
-    assert "Both devices have 12 fingers at L = 0.13 µm" in description["design"]
+    assert "The switch has 20 fingers of 1.5 µm at L = 0.13 µm" in description["design"]
     text = (ROOT / "doc/cells/src/fn_reset.toml").read_text().replace("{FINGERS}", "{FINGER_COUNT}")
     (tmp_path / "fn_reset.toml").write_text(text)
     with pytest.raises(DatasheetError, match="FINGER_COUNT"):

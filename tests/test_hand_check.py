@@ -7,14 +7,34 @@ import pytest
 from conftest import CASES
 from udtally.checks import hand_check
 
+OFF_PA = 3000.0
 
-def write_values(path, **ratios):
+
+def write_run(folder, **ratios):
+    """values.csv and post logs in which every checked figure is its hand value times a ratio."""
+    logs = {("fn_reset_dc", "ss"): {"off_pa": OFF_PA}}
+
+    def measured(name, corner):
+        bench, figure = name.split(".")
+        return logs[(bench, corner)][figure]
+
     lines = ["row,where,value,unit,netlist"]
-    for row, (hand, _, _, _) in hand_check.CHECKS.items():
-        lines.append(f"{row},tt,{hand() * ratios.get(row, 1.05):.6g},x,layout")
-        lines.append(f"{row},ss,{hand() * 9:.6g},x,layout")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    for name, check in hand_check.CHECKS.items():
+        value = check.hand(measured) * ratios.get(name, 1.02)
+        if "." in name:
+            bench, figure = name.split(".")
+            logs.setdefault((bench, check.corner), {})[figure] = value
+        else:
+            lines.append(f"{name},{check.corner},{value:.6g},x,layout")
+            other = "ss" if check.corner == "tt" else "tt"
+            lines.append(f"{name},{other},{value * 9:.6g},x,layout")
+    values = folder / "values.csv"
+    values.write_text("\n".join(lines) + "\n")
+    for (bench, corner), figures in logs.items():
+        log = folder / bench / corner / "post.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    return values
 
 
 def test_hand_unit_capacitance():
@@ -22,28 +42,37 @@ def test_hand_unit_capacitance():
 
 
 def test_hand_on_resistance():
-    assert hand_check.on_resistance_kohm() == pytest.approx(0.2993, rel=1e-3)
+    # 1 / (2 * 215e-6 / 0.73^2 * 30 * (0.85 - 0.47 - 0.1))
+    assert hand_check.on_resistance_kohm() == pytest.approx(0.14755, rel=1e-3)
+
+
+def test_hand_release_step():
+    # 17.52 fF/um2 * 30 um * (0.13 um * 0.38 V / 2 + 0.025254 um * 0.82 V) / 300 fF
+    assert hand_check.release_step_mv() == pytest.approx(79.6, rel=2e-3)
+
+
+def test_hand_droop():
+    # 3 nA for 10 ns on 300 fF
+    assert hand_check.droop_mv(lambda name, corner: OFF_PA) == pytest.approx(0.1)
 
 
 def test_figures_inside_bands_pass(tmp_path):
-    lines, good = hand_check.judge(hand_check.read_values(write_values(tmp_path / "values.csv")))
+    lines, good = hand_check.judge(hand_check.Measured(write_run(tmp_path)))
     assert good and len(lines) == len(hand_check.CHECKS)
 
 
-@pytest.mark.parametrize("row", list(hand_check.CHECKS))
+@pytest.mark.parametrize("name", list(hand_check.CHECKS))
 @pytest.mark.parametrize("edge", ["low", "high"])
-def test_figure_just_past_band_fails(tmp_path, row, edge):
-    _, least, most, _ = hand_check.CHECKS[row]
-    ratio = least * 0.999 if edge == "low" else most * 1.001
-    values = hand_check.read_values(write_values(tmp_path / "values.csv", **{row: ratio}))
-    lines, good = hand_check.judge(values)
+def test_figure_just_past_band_fails(tmp_path, name, edge):
+    check = hand_check.CHECKS[name]
+    ratio = check.least * 0.999 if edge == "low" else check.most * 1.001
+    lines, good = hand_check.judge(hand_check.Measured(write_run(tmp_path, **{name: ratio})))
     assert not good
-    assert any(line.startswith(f"FAIL {row}") for line in lines)
+    assert any(line.startswith(f"FAIL {name}") for line in lines)
 
 
-def test_only_the_typical_corner_is_compared(tmp_path):
-    values = hand_check.read_values(write_values(tmp_path / "values.csv"))
-    assert hand_check.judge(values)[1]
+def test_only_the_named_corner_is_compared(tmp_path):
+    assert hand_check.judge(hand_check.Measured(write_run(tmp_path)))[1]
 
 
 def test_missing_values_fail(tmp_path):
@@ -66,4 +95,24 @@ def test_missing_row_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value\nunit_capacitance_low,tt,13.1\n")
     with pytest.raises(hand_check.HandError, match="reset_on_resistance"):
-        hand_check.judge(hand_check.read_values(path))
+        hand_check.judge(hand_check.Measured(path))
+
+
+def test_missing_post_log_fails(tmp_path):
+    values = write_run(tmp_path)
+    (tmp_path / "fn_reset_dc" / "ss" / "post.log").unlink()
+    with pytest.raises(hand_check.HandError, match="no post log"):
+        hand_check.judge(hand_check.Measured(values))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("off_pa = 3000\noff_pa = 3000\n", "2 lines"),
+    ("droop_mv = 0.1\n", "0 lines"),
+    ("off_pa = 3e3x\n", "no number"),
+    ("off_pa = inf\n", "not finite"),
+])
+def test_garbled_post_log_fails(tmp_path, text, message):
+    log = tmp_path / "post.log"
+    log.write_text(text)
+    with pytest.raises(hand_check.HandError, match=message):
+        hand_check.read_post(log, "off_pa")

@@ -202,9 +202,9 @@ def test_pin_off_the_tracks_fails():
     assert not covers_landing(on_track.moved(130, 0))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: R and R_B are gate straps 0.26 um tall between "
-                                       "two Metal1 tracks; they are redrawn with the routed slice")
 def test_fn_reset_pins_sit_on_routing_tracks(tmp_path):
     from udtally.cells import fn_reset
-    for pin, region in metal1_signal_pins(tmp_path, fn_reset):
+    pins = dict(metal1_signal_pins(tmp_path, fn_reset))
+    assert set(pins) == {"R", "R_B"}
+    for pin, region in pins.items():
         assert covers_landing(region), pin

@@ -1,5 +1,5 @@
 # ============================================================================
-# fn_reset.py   floating-node reset switch, CMOS transmission gate
+# fn_reset.py   floating-node reset switch with charge-cancelling dummies
 # ============================================================================
 
 import math
@@ -8,15 +8,24 @@ from udtally import template
 from udtally.geometry import Drawing, mos, mos_length
 from udtally.rules import rule, snap
 
-# The PMOS carries the switch near T = 0.75 VDD, where the NMOS is almost off;
-# 18 um keeps the on-resistance under 1 kOhm at ss, 125 C.
-FINGERS      = 12
-LENGTH       = 0.13
-NMOS_FINGER  = 0.34
-PMOS_FINGER  = 1.50
+# Near T = 0.75 VDD an NMOS has no gate drive left, so the switch is a PMOS.
+# 30 um settles a 300 fF node from T +- 0.2 V to 0.1 mV in under 1 ns at ss,
+# -40 C. The dummies are half the switch, one on each side, shorted and
+# driven by R, so that they take back the channel and overlap charge that the
+# switch leaves on N and on T when R_B rises.
+FINGERS        = 20
+DUMMY_FINGERS  = FINGERS // 2
+LENGTH         = 0.13
+PMOS_FINGER    = 1.50
+SWITCH_WIDTH   = FINGERS * PMOS_FINGER
+DUMMY_WIDTH    = DUMMY_FINGERS * PMOS_FINGER
+ISLAND_GAP     = template.SITE_WIDTH
 
-N_STRAP_Y    = template.horizontal_track(9)
-VIA_Y_PMOS   = N_STRAP_Y
+VIA_Y          = template.horizontal_track(9)
+R_Y            = template.horizontal_track(2)
+R_B_Y          = template.horizontal_track(4)
+STRIP_HEIGHT   = 0.30
+DROP_WIDTH     = 0.20
 
 PINS = {
     "N":   ("INOUT", "SIGNAL"),
@@ -28,39 +37,54 @@ PINS = {
 }
 
 
+def strip(drawing, name, y, x0, x1):
+    half = STRIP_HEIGHT / 2
+    return drawing.pin("Metal1", name, x0, y - half, x1, y + half)
+
+
+def drop(drawing, gate, y):
+    """A Metal1 line from the middle of a gate strap down to a strip at y."""
+    x = snap((gate.x0 + gate.x1) / 2)
+    drawing.rect("Metal1", x - DROP_WIDTH / 2, y, x + DROP_WIDTH / 2, gate.y1)
+
+
 def build():
-    device = mos_length(LENGTH, FINGERS)
-    least = device + 2 * template.ACTIVE_MARGIN
+    islands = [mos_length(LENGTH, DUMMY_FINGERS), mos_length(LENGTH, FINGERS), mos_length(LENGTH, DUMMY_FINGERS)]
+    least = sum(islands) + 2 * ISLAND_GAP + 2 * template.ACTIVE_MARGIN
     width = snap(math.ceil(least / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)
     drawing = Drawing("fn_reset", width)
     drawing.template()
-    left = snap((width - device) / 2)
 
-    # both devices with their gate bars below; the NMOS gate strip keeps M1.e from the VSS rail
-    strip_below_active = rule("Gat.c") + rule("Cnt.a") + rule("Cnt.d") + rule("M1.c1")
-    nmos_y = snap(max(template.NMOS_BOTTOM, template.RAIL_WIDTH / 2 + rule("M1.e") + strip_below_active))
-    nmos = mos(drawing, left, nmos_y, NMOS_FINGER, LENGTH, FINGERS)
-    pmos_y = template.PMOS_BOTTOM + snap(template.PMOS_TOP - template.PMOS_BOTTOM - PMOS_FINGER)
-    pmos = mos(drawing, left, pmos_y, PMOS_FINGER, LENGTH, FINGERS)
+    # node dummy, switch and T dummy in one PMOS row, gate straps below
+    y = snap(template.PMOS_TOP - PMOS_FINGER)
+    x = snap((width - sum(islands) - 2 * ISLAND_GAP) / 2)
+    devices = []
+    for fingers, length in zip((DUMMY_FINGERS, FINGERS, DUMMY_FINGERS), islands):
+        devices.append(mos(drawing, x, y, PMOS_FINGER, LENGTH, fingers))
+        x = snap(x + length + ISLAND_GAP)
+    node_dummy, switch, t_dummy = devices
 
-    # gate pins
-    drawing.pin("Metal1", "R", nmos.gate.x0, nmos.gate.y0, nmos.gate.x1, nmos.gate.y1)
-    drawing.pin("Metal1", "R_B", pmos.gate.x0, pmos.gate.y0, pmos.gate.x1, pmos.gate.y1)
-
-    # source and drain columns joined on Metal2, T on even columns, N on odd
-    nmos_via = snap((nmos.column_bottom + nmos.column_top) / 2)
+    # N on the node dummy and the odd switch columns, T on the rest
+    node_columns = node_dummy.columns + switch.columns[1::2]
+    t_columns = switch.columns[0::2] + t_dummy.columns
     column_half = (rule("Vn.a") + 2 * rule("Vn.c")) / 2
-    for index, x in enumerate(nmos.columns):
-        drawing.via("Via1", x, nmos_via, "y", "y")
-        drawing.via("Via1", x, VIA_Y_PMOS, "y", "y")
-        drawing.rect("Metal2", x - column_half, nmos_via, x + column_half, VIA_Y_PMOS)
-        if index % 2:
-            drawing.via("Via2", x, N_STRAP_Y, "y", "x")
-        else:
-            drawing.via("Via2", x, template.T_TRACK_Y, "y", "x")
+    for x in node_columns:
+        drawing.via("Via1", x, VIA_Y, "y", "y")
+        drawing.via("Via2", x, VIA_Y, "y", "x")
+    for x in t_columns:
+        drawing.via("Via1", x, VIA_Y, "y", "y")
+        drawing.rect("Metal2", x - column_half, template.T_TRACK_Y, x + column_half, VIA_Y)
+        drawing.via("Via2", x, template.T_TRACK_Y, "y", "x")
 
     # N strap on Metal3
-    odd = nmos.columns[1::2]
     half = template.T_TRACK_WIDTH / 2
-    drawing.pin("Metal3", "N", odd[0] - column_half, N_STRAP_Y - half, odd[-1] + column_half, N_STRAP_Y + half)
+    drawing.pin("Metal3", "N", node_columns[0] - column_half, VIA_Y - half,
+                node_columns[-1] + column_half, VIA_Y + half)
+
+    # gate strips on Metal1 tracks below the row
+    strip(drawing, "R", R_Y, node_dummy.gate.x0, t_dummy.gate.x1)
+    drop(drawing, node_dummy.gate, R_Y)
+    drop(drawing, t_dummy.gate, R_Y)
+    strip(drawing, "R_B", R_B_Y, switch.gate.x0, switch.gate.x1)
+    drop(drawing, switch.gate, R_B_Y)
     return drawing

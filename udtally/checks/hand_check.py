@@ -4,8 +4,12 @@
 
 import argparse
 import csv
+import math
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 from udtally.cells import cw_unit, fn_reset
 
@@ -15,50 +19,104 @@ from udtally.cells import cw_unit, fn_reset
 
 CMIM_AREA      = 1.5      # fF/um2, CMIMA
 CMIM_PERIMETER = 0.040    # fF/um, CMIMP
-VTN            = 0.50     # V, VTN10x013
 VTP            = 0.47     # V, magnitude of VTP10x013
-IDSN           = 480e-6   # A/um, IDSN013 at 1.2 V
 IDSP           = 215e-6   # A/um, magnitude of IDSP013 at 1.2 V
 VDD            = 1.2
+
+# ----------------------------------------------------------------------------
+# sg13_lv_pmos model card at tt (sg13g2_moslv_parm.lib), schematic devices
+# ----------------------------------------------------------------------------
+
+EPSILON_OX     = 3.9 * 8.854e-3   # fF/um
+PMOS_TOX       = 1.9704e-3        # um, toxo and toxovo
+PMOS_OVERLAP   = 2.5254e-2        # um, lov with pre_layout = 1
+
+# ----------------------------------------------------------------------------
+# Bench conditions, benches/fn_reset_dc.sp
+# ----------------------------------------------------------------------------
+
 T_RATIO        = 0.75
+T_DIP          = 0.05
 SWING          = 0.2
+NODE_FF        = 300.0
+DROOP_NS       = 10.0
 
 VALUES = "build/signoff/udtally/spec/values.csv"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class HandError(Exception):
     """A figure cannot be read."""
 
 
-def unit_ff():
+# ----------------------------------------------------------------------------
+# Hand figures
+# ----------------------------------------------------------------------------
+
+def unit_ff(measured=None):
     """Two MIM squares from the area and perimeter capacitance."""
     side = cw_unit.MIM_SIDE
     return 2 * (CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side)
 
 
-def on_resistance_kohm():
-    """Square-law conductance of the switch with both sides at T - swing.
+def on_resistance_kohm(measured=None):
+    """Square-law triode resistance of the PMOS with T held and the node swing below it.
 
     The transconductance factor comes from the saturation current at 1.2 V,
     and the body effect is left out, so the estimate reads low.
     """
-    level = T_RATIO * VDD - SWING
-    factor_n = 2 * IDSN / (VDD - VTN) ** 2
-    factor_p = 2 * IDSP / (VDD - VTP) ** 2
-    width_n = fn_reset.FINGERS * fn_reset.NMOS_FINGER
-    width_p = fn_reset.FINGERS * fn_reset.PMOS_FINGER
-    conductance = (factor_n * width_n * max(0.0, VDD - level - VTN)
-                   + factor_p * width_p * max(0.0, level - VTP))
+    source = T_RATIO * VDD - T_DIP
+    factor = 2 * IDSP / (VDD - VTP) ** 2
+    conductance = factor * fn_reset.SWITCH_WIDTH * (source - VTP - SWING / 2)
     return 1 / conductance / 1000
 
 
-# row of values.csv: (hand value, least and greatest measured/hand, why the band)
-CHECKS = {
-    "unit_capacitance_low": (unit_ff, 1.0, 1.15, "the extraction adds plate wiring to the MIM"),
-    "reset_on_resistance": (on_resistance_kohm, 1.0, 1.8, "the hand estimate leaves out the body effect"),
-}
-CORNER = "tt"
+def release_step_mv(measured=None):
+    """Step of the bare switch: half its channel charge and its overlap charge after turn-off."""
+    oxide = EPSILON_OX / PMOS_TOX
+    level = T_RATIO * VDD - T_DIP
+    channel = oxide * fn_reset.SWITCH_WIDTH * fn_reset.LENGTH * (level - VTP)
+    overlap = oxide * PMOS_OVERLAP * fn_reset.SWITCH_WIDTH * (VDD - (level - VTP))
+    return 1000 * (channel / 2 + overlap) / NODE_FF
 
+
+def droop_mv(measured):
+    """Off current of the open switch, from the bench's operating point, over the node."""
+    current_pa = measured("fn_reset_dc.off_pa", "ss")
+    return current_pa * 1e-12 * DROOP_NS * 1e-9 / (NODE_FF * 1e-15) * 1000
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Check:
+    corner: str
+    hand: Callable
+    least: float
+    most: float
+    why: str
+
+
+# Each key is a specification row of values.csv, or BENCH.FIGURE that a
+# bench's post script printed. The band holds measured over hand.
+CHECKS = {
+    "unit_capacitance_low":
+        Check("tt", unit_ff, 1.0, 1.15, "the extraction adds plate wiring to the MIM"),
+    "reset_on_resistance":
+        Check("tt", on_resistance_kohm, 1.0, 1.8, "the hand estimate leaves out the body effect"),
+    "fn_reset_dc.bare_step_mv":
+        Check("tt", release_step_mv, 0.45, 1.05,
+              "the body effect, left out by hand, lowers the channel charge"),
+    "reset_droop":
+        Check("ss", droop_mv, 0.8, 1.05, "the switch's own capacitance on N adds to the 300 fF"),
+}
+
+
+# ----------------------------------------------------------------------------
+# Measured figures
+# ----------------------------------------------------------------------------
 
 def read_values(path):
     path = Path(path)
@@ -77,18 +135,53 @@ def read_values(path):
     return values
 
 
-def judge(values, checks=CHECKS, corner=CORNER):
+def read_post(path, name):
+    """One figure that a bench's post script printed into its post.log."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"{path}: no post log; run signoff first")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == name:
+            found.append(match.group(2))
+    if len(found) != 1:
+        raise HandError(f"{path}: {len(found)} lines for {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise HandError(f"{path}: {name} = {found[0]!r} is no number") from None
+    if not math.isfinite(value):
+        raise HandError(f"{path}: {name} = {found[0]} is not finite")
+    return value
+
+
+class Measured:
+    """Figures of the last signoff run: rows of values.csv and bench post logs beside it."""
+
+    def __init__(self, values_path):
+        self.path = Path(values_path)
+        self.values = read_values(self.path)
+
+    def __call__(self, name, corner):
+        if "." in name:
+            bench, figure = name.split(".", 1)
+            return read_post(self.path.parent / bench / corner / "post.log", figure)
+        if (name, corner) not in self.values:
+            raise HandError(f"no figure for {name} at {corner}")
+        return self.values[(name, corner)]
+
+
+def judge(measured, checks=CHECKS):
     """Lines of the comparison and whether every figure lies in its band."""
     lines, good = [], True
-    for row, (hand, least, most, why) in checks.items():
-        if (row, corner) not in values:
-            raise HandError(f"no figure for {row} at {corner}")
-        measured, expected = values[(row, corner)], hand()
-        ratio = measured / expected
-        inside = least <= ratio <= most
+    for name, check in checks.items():
+        value, expected = measured(name, check.corner), check.hand(measured)
+        ratio = value / expected
+        inside = check.least <= ratio <= check.most
         good = good and inside
-        lines.append(f"{'pass' if inside else 'FAIL'} {row} at {corner}: {measured:.4g} measured, "
-                     f"{expected:.4g} by hand, ratio {ratio:.3f} (band {least} to {most}, {why})")
+        lines.append(f"{'pass' if inside else 'FAIL'} {name} at {check.corner}: {value:.4g} measured, "
+                     f"{expected:.4g} by hand, ratio {ratio:.3f} (band {check.least} to {check.most}, {check.why})")
     return lines, good
 
 
@@ -97,7 +190,7 @@ def main(argv=None):
     parser.add_argument("--values", default=VALUES)
     options = parser.parse_args(argv)
     try:
-        lines, good = judge(read_values(options.values))
+        lines, good = judge(Measured(options.values))
     except HandError as error:
         print(f"hand check: ERROR {error}")
         return 1
