@@ -10,7 +10,7 @@ from post import BenchError, logged_figures, main, table
 # of the current stands in for it there.
 LEAST_ACROSS = 1e-3
 
-LOGGED = ["off_high_pa", "off_low_pa", "settle_high_ns", "settle_low_ns", "release_step_mv", "bare_step_mv",
+LOGGED = ["node_ff", "off_high_pa", "off_low_pa", "settle_high_ns", "settle_low_ns", "release_step_mv", "bare_step_mv",
           "release_t_fc", "bare_t_fc", "droop_high_mv", "droop_low_mv"]
 
 
@@ -39,6 +39,7 @@ def figures(folder):
         "release_t_fc":    logged["release_t_fc"],
         "bare_t_fc":       logged["bare_t_fc"],
         "droop_mv":        max(abs(logged["droop_high_mv"]), abs(logged["droop_low_mv"])),
+        "node_ff":         logged["node_ff"],
         "off_pa":          max(abs(logged["off_high_pa"]), abs(logged["off_low_pa"])),
     }
 

@@ -61,6 +61,12 @@ xoffhigh offhigh tbase 0 vdd vdd 0 fn_reset
 xofflow offlow tbase 0 vdd vdd 0 fn_reset
 
 * ---------------------------------------------------------------------------
+* capacitance that the open switch adds to a node at T
+* ---------------------------------------------------------------------------
+vcap capn tbase dc 0 ac 1
+xcap capn tbase 0 vdd vdd 0 fn_reset
+
+* ---------------------------------------------------------------------------
 * droop: a node precharged to T +- swing, switch open
 * ---------------------------------------------------------------------------
 vload load 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
@@ -79,6 +85,11 @@ let off_high_pa = 1e12 * i(voffhigh)
 let off_low_pa = 1e12 * i(vofflow)
 echo "off_high_pa = $&off_high_pa"
 echo "off_low_pa = $&off_low_pa"
+
+let frequency = 1e6
+ac lin 1 $&frequency $&frequency
+let node_ff = -1e15 * imag(i(vcap)) / (2 * pi * frequency)
+echo "node_ff = $&node_ff"
 
 dc vnode -0.2 0.2 0.005
 let across = v(n) - v(ton)

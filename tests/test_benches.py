@@ -69,7 +69,7 @@ def test_on_resistance_without_current_fails(tmp_path):
 @pytest.mark.parametrize("figure, high, low, expected", [
     ("droop_mv", "droop_high_mv = 0.0161", "droop_low_mv = 0.0869", 0.0869),
     ("settle_ns", "settle_high_ns = 0.592982", "settle_low_ns = 0.670251", 0.670251),
-    ("off_pa", "off_high_pa = 570.27", "off_low_pa = 3028.01", 3028.01),
+    ("off_pa", "off_high_pa = 570.269", "off_low_pa = 3028.01", 3028.01),
 ])
 def test_worst_side_in_both_orders(tmp_path, figure, high, low, expected):
     folder = copy_case(tmp_path, "fn_reset_dc_run")

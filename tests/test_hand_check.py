@@ -8,11 +8,12 @@ from conftest import CASES
 from udtally.checks import hand_check
 
 OFF_PA = 3000.0
+NODE_FF = 50.0
 
 
 def write_run(folder, **ratios):
     """values.csv and post logs in which every checked figure is its hand value times a ratio."""
-    logs = {("fn_reset_dc", "ss"): {"off_pa": OFF_PA}}
+    logs = {("fn_reset_dc", "ss"): {"off_pa": OFF_PA, "node_ff": NODE_FF}}
 
     def measured(name, corner):
         bench, figure = name.split(".")
@@ -52,8 +53,9 @@ def test_hand_release_step():
 
 
 def test_hand_droop():
-    # 3 nA for 10 ns on 300 fF
-    assert hand_check.droop_mv(lambda name, corner: OFF_PA) == pytest.approx(0.1)
+    # 3 nA for 10 ns on 300 fF and 50 fF
+    figures = {"fn_reset_dc.off_pa": OFF_PA, "fn_reset_dc.node_ff": NODE_FF}
+    assert hand_check.droop_mv(lambda name, corner: figures[name]) == pytest.approx(0.3 / 3.5)
 
 
 def test_figures_inside_bands_pass(tmp_path):

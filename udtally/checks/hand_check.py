@@ -81,9 +81,14 @@ def release_step_mv(measured=None):
 
 
 def droop_mv(measured):
-    """Off current of the open switch, from the bench's operating point, over the node."""
+    """Off current of the open switch over the node and the switch's own capacitance on it.
+
+    Both come from small-signal runs of the bench: the current from its
+    operating point and the capacitance from its AC run.
+    """
     current_pa = measured("fn_reset_dc.off_pa", "ss")
-    return current_pa * 1e-12 * DROOP_NS * 1e-9 / (NODE_FF * 1e-15) * 1000
+    node_ff = NODE_FF + measured("fn_reset_dc.node_ff", "ss")
+    return current_pa * 1e-12 * DROOP_NS * 1e-9 / (node_ff * 1e-15) * 1000
 
 
 # ----------------------------------------------------------------------------
@@ -110,7 +115,7 @@ CHECKS = {
         Check("tt", release_step_mv, 0.45, 1.05,
               "the body effect, left out by hand, lowers the channel charge"),
     "reset_droop":
-        Check("ss", droop_mv, 0.8, 1.05, "the switch's own capacitance on N adds to the 300 fF"),
+        Check("ss", droop_mv, 0.95, 1.05, "the off current changes little over a 0.1 mV droop"),
 }
 
 
