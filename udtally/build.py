@@ -6,7 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from udtally.cells import cw_unit, cw_unit_row4, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1
+from udtally.cells import (cw_unit, cw_unit_row4, fill_bias_1, fill_bias_2, fn_reset, sttl_engen, sttl_join3,
+                           sttl_sense_x1, tap_bias)
 from udtally.views.lef import LefError, site_lef, write_lef
 
 # cell name: (generator module, row cell)
@@ -16,6 +17,9 @@ CELLS = {
     "sttl_engen":    (sttl_engen,    True),
     "sttl_join3":    (sttl_join3,    True),
     "sttl_sense_x1": (sttl_sense_x1, True),
+    "tap_bias":      (tap_bias,      True),
+    "fill_bias_1":   (fill_bias_1,   True),
+    "fill_bias_2":   (fill_bias_2,   True),
     "cw_unit_row4":  (cw_unit_row4,  False),
 }
 
@@ -30,7 +34,8 @@ def build(names, out):
         drawing = module.build()
         path = gds_folder / f"{name}.gds"
         drawing.write(path)
-        write_lef(path, name, module.PINS, lef_folder / f"{name}.lef", row, getattr(module, "LABELS", ()))
+        write_lef(path, name, module.PINS, lef_folder / f"{name}.lef", row, getattr(module, "LABELS", ()),
+                  getattr(module, "LEF_CLASS", None))
         print(f"{name}: {drawing.width} x {drawing.height} um, {path}")
 
 

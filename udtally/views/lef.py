@@ -18,6 +18,11 @@ DIVIDERCHAR "/" ;
 """
 
 
+# classes of LEF 5.8 that a row cell may take
+ROW_CLASSES = ("CORE", "CORE FEEDTHRU", "CORE TIEHIGH", "CORE TIELOW", "CORE SPACER", "CORE ANTENNACELL",
+               "CORE WELLTAP")
+
+
 class LefError(LayoutError):
     """A LEF abstract cannot be written."""
 
@@ -71,7 +76,9 @@ def collect(layout, cell):
     return collected
 
 
-def macro_lines(layout, cell, pins, row=True, inner=()):
+def macro_lines(layout, cell, pins, row=True, inner=(), kind=None):
+    if kind is not None and (not row or kind not in ROW_CLASSES):
+        raise LefError(f"{cell.name}: CLASS {kind} is not a class of a row cell")
     unit = layout.dbu
     box = boundary(layout, cell)
     width, height = box.width() * unit, box.height() * unit
@@ -99,7 +106,7 @@ def macro_lines(layout, cell, pins, row=True, inner=()):
         raise LefError(f"{cell.name}: labels {', '.join(sorted(unknown))} are not pins of the cell")
 
     lines = [f"MACRO {cell.name}",
-             f"  CLASS {'CORE' if row else 'BLOCK'} ;",
+             f"  CLASS {kind or ('CORE' if row else 'BLOCK')} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {number(width)} BY {number(height)} ;"]
@@ -136,10 +143,14 @@ def macro_lines(layout, cell, pins, row=True, inner=()):
     return lines
 
 
-def write_lef(gds_path, name, pins, out_path, row=True, inner=()):
-    """LEF abstract of one cell; labels named in inner are net names, not pins."""
+def write_lef(gds_path, name, pins, out_path, row=True, inner=(), kind=None):
+    """LEF abstract of one cell; labels named in inner are net names, not pins.
+
+    kind replaces the macro's CLASS, as CORE SPACER does for a filler.
+    """
     layout, cell = read_cell(gds_path, name)
-    text = HEADER.format(name=name) + "\n" + "\n".join(macro_lines(layout, cell, pins, row, inner)) + "\n\nEND LIBRARY\n"
+    lines = macro_lines(layout, cell, pins, row, inner, kind)
+    text = HEADER.format(name=name) + "\n" + "\n".join(lines) + "\n\nEND LIBRARY\n"
     Path(out_path).write_text(text)
     return text
 

@@ -1,0 +1,24 @@
+# ============================================================================
+# fill_bias.py   filler of whole sites, shared drawing
+# ============================================================================
+
+from udtally import template
+from udtally.geometry import Drawing
+
+# Placers take CORE SPACER masters as fillers and leave them out of the netlist.
+LEF_CLASS = "CORE SPACER"
+
+PINS = {
+    "T":   ("INOUT", "SIGNAL"),
+    "VDD": ("INOUT", "POWER"),
+    "VSS": ("INOUT", "GROUND"),
+}
+
+
+def draw(name, sites):
+    """Rails, taps, wells and the T track of the row template over a number of sites."""
+    if sites < 1:
+        raise ValueError(f"{name}: a filler takes at least one site, not {sites}")
+    drawing = Drawing(name, sites * template.SITE_WIDTH)
+    drawing.template()
+    return drawing
