@@ -25,6 +25,15 @@ def test_hand_on_resistance():
     assert hand_check.on_resistance_kohm() == pytest.approx(0.2993, rel=1e-3)
 
 
+def test_hand_decoupling():
+    # 13.03 fF/um2 on 18.12 um2 of NMOS, 14.10 fF/um2 on 13.86 um2 of PMOS, 11.37 fF of overlap
+    assert hand_check.decoupling_ff() == pytest.approx(442.83, rel=1e-3)
+
+
+def test_hand_decoupling_leakage():
+    assert hand_check.decoupling_leakage_na() == pytest.approx(1.9251, rel=1e-3)
+
+
 def test_figures_inside_bands_pass(tmp_path):
     lines, good = hand_check.judge(hand_check.read_values(write_values(tmp_path / "values.csv")))
     assert good and len(lines) == len(hand_check.CHECKS)
@@ -66,4 +75,11 @@ def test_missing_row_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value\nunit_capacitance_low,tt,13.1\n")
     with pytest.raises(hand_check.HandError, match="reset_on_resistance"):
+        hand_check.judge(hand_check.read_values(path))
+
+
+def test_missing_decoupling_row_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\nunit_capacitance_low,tt,13.1\nreset_on_resistance,tt,0.4\n")
+    with pytest.raises(hand_check.HandError, match="t_decoupling at tt"):
         hand_check.judge(hand_check.read_values(path))

@@ -333,6 +333,12 @@ def poly_gate(drawing, track, y0, y1, length, contact_y):
     return Box(snap(x - endcap), snap(contact_y - half), snap(x + endcap), snap(contact_y + half))
 
 
+def device_width(device):
+    """Least cell width of whole sites that holds a device row with the Activ margin at both sides."""
+    least = device + 2 * template.ACTIVE_MARGIN
+    return snap(math.ceil(least / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)
+
+
 def track_width(last_track):
     """Least cell width whose last diffusion track keeps the Activ margin to the side."""
     end = rule("Cnt.a") / 2 + rule("Cnt.c")

@@ -2,10 +2,8 @@
 # tap_bias.py   well taps and MOS decoupling of the T track
 # ============================================================================
 
-import math
-
 from udtally import template
-from udtally.geometry import Drawing, mos, mos_length
+from udtally.geometry import Drawing, device_width, mos, mos_length
 from udtally.rules import rule, snap
 
 # ----------------------------------------------------------------------------
@@ -14,9 +12,10 @@ from udtally.rules import rule, snap
 
 # Both devices are inverted by T: the NMOS has its gate on T over a VSS
 # channel, the PMOS its gate on VSS under a T channel, with the NWell left on
-# VDD. Six cells must hold 2 pF at ss. A 2 um gate carries more capacitance
-# per area than the kit's 1 um decaps, and the PMOS channel still settles in
-# a few hundred picoseconds at ss.
+# VDD. A 2 um gate carries more capacitance per area than the 1 um of the
+# kit's decaps. The kit's MOS models are quasi-static, so no bench sees the
+# channel resistance; a longer gate would slow the response to the tail
+# charge unseen.
 FINGERS      = 6
 LENGTH       = 2.0
 
@@ -49,11 +48,9 @@ def gate_area():
 
 def build():
     device = mos_length(LENGTH, FINGERS)
-    least = device + 2 * template.ACTIVE_MARGIN
-    width = snap(math.ceil(least / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)
-    drawing = Drawing("tap_bias", width)
+    drawing = Drawing("tap_bias", device_width(device))
     drawing.template()
-    left = snap((width - device) / 2)
+    left = snap((drawing.width - device) / 2)
 
     # both gate bars above their Activ
     nmos = mos(drawing, left, NMOS_BOTTOM, NMOS_FINGER, LENGTH, FINGERS, gate_below=False)

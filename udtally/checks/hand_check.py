@@ -7,10 +7,10 @@ import csv
 import sys
 from pathlib import Path
 
-from udtally.cells import cw_unit, fn_reset
+from udtally.cells import cw_unit, fn_reset, tap_bias
 
 # ----------------------------------------------------------------------------
-# Process figures, SG13G2 process specification, sections 2.1, 2.2 and 2.12
+# Process figures, SG13G2 process specification, sections 2.1, 2.2, 2.12 and 2.16
 # ----------------------------------------------------------------------------
 
 CMIM_AREA      = 1.5      # fF/um2, CMIMA
@@ -19,9 +19,22 @@ VTN            = 0.50     # V, VTN10x013
 VTP            = 0.47     # V, magnitude of VTP10x013
 IDSN           = 480e-6   # A/um, IDSN013 at 1.2 V
 IDSP           = 215e-6   # A/um, magnitude of IDSP013 at 1.2 V
+CMILLERN       = 0.36     # fF/um, gate overlap of one NMOS edge
+CMILLERP       = 0.35     # fF/um, gate overlap of one PMOS edge
+TGOXPW         = 2.65     # nm, gate oxide of the NMOS in the PWell
+TGOXNW         = 2.45     # nm, gate oxide of the PMOS in the NWell
 VDD            = 1.2
 T_RATIO        = 0.75
 SWING          = 0.2
+
+# The process specification gives Tox = 3.9 eps0 area / Cox.
+EPSILON_OXIDE  = 3.9 * 8.854e-3   # fF/um
+
+# Gate current at T = 0.75 VDD from ngspice on the kit's tt models at 27 C,
+# one finger w = 10 um, l = 2 um of each kind biased as in tap_bias
+# (tests/cases/tap_bias_gate_current.sp).
+GATE_CURRENT_N = 1.748 / 20       # nA/um2, sg13_lv_nmos, gate at 0.9 V
+GATE_CURRENT_P = 0.4927 / 20      # nA/um2, sg13_lv_pmos, source and drain at 0.9 V, well at 1.2 V
 
 VALUES = "build/signoff/udtally/spec/values.csv"
 
@@ -52,10 +65,28 @@ def on_resistance_kohm():
     return 1 / conductance / 1000
 
 
+def decoupling_ff():
+    """Oxide capacitance of the drawn gates of tap_bias with the overlap at both edges of every finger."""
+    nmos_area, pmos_area = tap_bias.gate_area()
+    oxide = EPSILON_OXIDE / (TGOXPW * 1e-3) * nmos_area + EPSILON_OXIDE / (TGOXNW * 1e-3) * pmos_area
+    overlap = 2 * tap_bias.FINGERS * (CMILLERN * tap_bias.NMOS_FINGER + CMILLERP * tap_bias.PMOS_FINGER)
+    return oxide + overlap
+
+
+def decoupling_leakage_na():
+    """Gate current of the drawn gate areas of tap_bias."""
+    nmos_area, pmos_area = tap_bias.gate_area()
+    return GATE_CURRENT_N * nmos_area + GATE_CURRENT_P * pmos_area
+
+
 # row of values.csv: (hand value, least and greatest measured/hand, why the band)
 CHECKS = {
     "unit_capacitance_low": (unit_ff, 1.0, 1.15, "the extraction adds plate wiring to the MIM"),
     "reset_on_resistance": (on_resistance_kohm, 1.0, 1.8, "the hand estimate leaves out the body effect"),
+    "t_decoupling": (decoupling_ff, 0.8, 1.1,
+                     "an inverted channel lies below the oxide capacitance, and the extraction adds wiring"),
+    "t_decoupling_leakage": (decoupling_leakage_na, 0.8, 1.25,
+                             "the extracted diffusions add junction leakage to the gate current"),
 }
 CORNER = "tt"
 
