@@ -66,8 +66,12 @@ test: build check-template check-rules pytest signoff hand-check
 # ----------------------------------------------------------------------------
 
 # Figures come from the signoff run and characterisation of this checkout.
+# The generator takes its figures from bench rows or Liberty arcs, and the
+# fillers have neither, so they are left out.
+DATASHEET_CELLS = $(filter-out fill_bias_%,$(ROW_CELLS))
+
 datasheets: signoff
-	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS)
+	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(DATASHEET_CELLS)
 
 # ----------------------------------------------------------------------------
 # Sense gate sizing
