@@ -5,7 +5,8 @@
 from udtally import template
 from udtally.geometry import Drawing
 
-# Placers take CORE SPACER masters as fillers and leave them out of the netlist.
+# The kit's fillers are CORE SPACER too, and OpenROAD-flow-scripts leave such
+# masters out of the final Verilog netlist.
 LEF_CLASS = "CORE SPACER"
 
 PINS = {

@@ -10,11 +10,11 @@ from udtally.rules import rule, snap
 # Devices
 # ----------------------------------------------------------------------------
 
-# Both devices are inverted by T: the NMOS has its gate on T over a VSS
-# channel, the PMOS its gate on VSS under a T channel, with the NWell left on
-# VDD. A 2 um gate carries more capacitance per area than the 1 um of the
-# kit's decaps. The kit's MOS models are quasi-static, so no bench sees the
-# channel resistance; a longer gate would slow the response to the tail
+# Both devices are inverted by T. The NMOS has its gate on T over a VSS
+# channel, and the PMOS has its gate on VSS under a T channel with the NWell
+# left on VDD. A 2 um gate carries more capacitance per area than the 1 um of
+# the kit's decaps. The kit's MOS models are quasi-static, so no bench sees the
+# channel resistance, and a longer gate would slow the response to the tail
 # charge unseen.
 FINGERS      = 6
 LENGTH       = 2.0
@@ -33,6 +33,10 @@ PMOS_TOP     = snap(min(template.PMOS_TOP, template.VDD_Y - template.RAIL_WIDTH 
 
 NMOS_FINGER  = snap(NMOS_TOP - NMOS_BOTTOM)
 PMOS_FINGER  = snap(PMOS_TOP - PMOS_BOTTOM)
+
+# The LEF class stays CORE, unlike the kit's decaps, because
+# OpenROAD-flow-scripts leave CORE SPACER masters out of the final Verilog
+# netlist and LVS of a routed block must find these devices.
 
 PINS = {
     "T":   ("INOUT", "SIGNAL"),
@@ -61,9 +65,9 @@ def build():
     for x in nmos.columns:
         drawing.rect("Metal1", x - column_half, template.VSS_Y, x + column_half, nmos.column_top)
 
-    # T band: NMOS gate strip and PMOS source and drain
+    # T band over the NMOS gate strip and the PMOS columns
     drawing.rect("Metal1", pmos.columns[0] - column_half, nmos.gate.y0,
-                        pmos.columns[-1] + column_half, pmos.column_bottom)
+                 pmos.columns[-1] + column_half, pmos.column_bottom)
     for x in pmos.columns:
         drawing.via("Via1", x, template.T_TRACK_Y, "x", "y")
         drawing.via("Via2", x, template.T_TRACK_Y, "y", "x")
@@ -73,7 +77,7 @@ def build():
     # straps of a row flipped about the shared rail.
     strap_half = (rule("V1.a") + 2 * rule("Vn.c")) / 2
     strap_top = snap((pmos.gate.y0 + pmos.gate.y1) / 2)
-    strap_foot = snap(template.VSS_Y + rule("Mn.b") / 2 + VIA_HALF)
+    strap_foot = snap(template.VSS_Y + rule("Mn.b") / 2 + (rule("V1.a") + 2 * rule("Vn.c1")) / 2)
     for index in range(FINGERS):
         x = snap((pmos.columns[index] + pmos.columns[index + 1]) / 2)
         drawing.via("Via1", x, strap_top, "x", "y")
