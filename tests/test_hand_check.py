@@ -58,6 +58,15 @@ def test_hand_droop():
     assert hand_check.droop_mv(lambda name, corner: figures[name]) == pytest.approx(0.3 / 3.5)
 
 
+def test_hand_decoupling():
+    # 13.03 fF/um2 on 18.12 um2 of NMOS, 14.10 fF/um2 on 13.86 um2 of PMOS, 11.37 fF of overlap
+    assert hand_check.decoupling_ff() == pytest.approx(442.83, rel=1e-3)
+
+
+def test_hand_decoupling_leakage():
+    assert hand_check.decoupling_leakage_na() == pytest.approx(1.9251, rel=1e-3)
+
+
 def test_figures_inside_bands_pass(tmp_path):
     lines, good = hand_check.judge(hand_check.Measured(write_run(tmp_path)))
     assert good and len(lines) == len(hand_check.CHECKS)
@@ -118,3 +127,11 @@ def test_garbled_post_log_fails(tmp_path, text, message):
     log.write_text(text)
     with pytest.raises(hand_check.HandError, match=message):
         hand_check.read_post(log, "off_pa")
+
+
+def test_missing_decoupling_row_fails(tmp_path):
+    values = write_run(tmp_path)
+    lines = [line for line in values.read_text().splitlines() if not line.startswith("t_decoupling,")]
+    values.write_text("\n".join(lines) + "\n")
+    with pytest.raises(hand_check.HandError, match="t_decoupling at tt"):
+        hand_check.judge(hand_check.Measured(values))

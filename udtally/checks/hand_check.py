@@ -11,16 +11,20 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from udtally.cells import cw_unit, fn_reset
+from udtally.cells import cw_unit, fn_reset, tap_bias
 
 # ----------------------------------------------------------------------------
-# Process figures, SG13G2 process specification, sections 2.1, 2.2 and 2.12
+# Process figures, SG13G2 process specification, sections 2.1, 2.2, 2.12 and 2.16
 # ----------------------------------------------------------------------------
 
 CMIM_AREA      = 1.5      # fF/um2, CMIMA
 CMIM_PERIMETER = 0.040    # fF/um, CMIMP
 VTP            = 0.47     # V, magnitude of VTP10x013
 IDSP           = 215e-6   # A/um, magnitude of IDSP013 at 1.2 V
+CMILLERN       = 0.36     # fF/um, gate overlap of one NMOS edge
+CMILLERP       = 0.35     # fF/um, gate overlap of one PMOS edge
+TGOXPW         = 2.65     # nm, gate oxide of the NMOS in the PWell
+TGOXNW         = 2.45     # nm, gate oxide of the PMOS in the NWell
 VDD            = 1.2
 
 # ----------------------------------------------------------------------------
@@ -40,6 +44,12 @@ T_DIP          = 0.05
 SWING          = 0.2
 NODE_FF        = 300.0
 DROOP_NS       = 10.0
+
+# Gate current at T = 0.75 VDD from ngspice on the kit's tt models at 27 C,
+# one finger w = 10 um, l = 2 um of each kind biased as in tap_bias
+# (tests/cases/tap_bias_gate_current.sp).
+GATE_CURRENT_N = 1.748 / 20       # nA/um2, sg13_lv_nmos, gate at 0.9 V
+GATE_CURRENT_P = 0.4927 / 20      # nA/um2, sg13_lv_pmos, source and drain at 0.9 V, well at 1.2 V
 
 VALUES = "build/signoff/udtally/spec/values.csv"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -80,6 +90,20 @@ def release_step_mv(measured=None):
     return 1000 * (channel / 2 + overlap) / NODE_FF
 
 
+def decoupling_ff(measured=None):
+    """Oxide capacitance of the drawn gates of tap_bias with the overlap at both edges of every finger."""
+    nmos_area, pmos_area = tap_bias.gate_area()
+    oxide = EPSILON_OX / (TGOXPW * 1e-3) * nmos_area + EPSILON_OX / (TGOXNW * 1e-3) * pmos_area
+    overlap = 2 * tap_bias.FINGERS * (CMILLERN * tap_bias.NMOS_FINGER + CMILLERP * tap_bias.PMOS_FINGER)
+    return oxide + overlap
+
+
+def decoupling_leakage_na(measured=None):
+    """Gate current of the drawn gate areas of tap_bias."""
+    nmos_area, pmos_area = tap_bias.gate_area()
+    return GATE_CURRENT_N * nmos_area + GATE_CURRENT_P * pmos_area
+
+
 def droop_mv(measured):
     """Off current of the open switch over the node and the switch's own capacitance on it.
 
@@ -116,6 +140,12 @@ CHECKS = {
               "the body effect, left out by hand, lowers the channel charge"),
     "reset_droop":
         Check("ss", droop_mv, 0.95, 1.05, "the off current changes little over a 0.1 mV droop"),
+    "t_decoupling":
+        Check("tt", decoupling_ff, 0.8, 1.1,
+              "an inverted channel lies below the oxide capacitance, and the extraction adds wiring"),
+    "t_decoupling_leakage":
+        Check("tt", decoupling_leakage_na, 0.8, 1.25,
+              "the extracted diffusions add junction leakage to the gate current"),
 }
 
 
