@@ -10,7 +10,7 @@ CELLS        = $(ROW_CELLS) cw_unit_row4
 LOGIC_CELLS  = sttl_engen sttl_join3 sttl_sense_x1
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all deps build extract characterise views check-template check-rules pytest signoff hand-check datasheets \
+.PHONY: all deps build extract characterise views check-template check-rules check-pins pytest signoff hand-check datasheets \
         sizing sizing-sweep sizing-check mc test clean
 
 all: build check-template signoff hand-check
@@ -50,6 +50,13 @@ check-template: build
 check-rules: deps
 	@$(STAGE) $(PYTHON) -m udtally.checks.rule_deck
 
+# fn_reset is held out while its R and R_B have no access point, a listed
+# miss of tests/test_pin_access.py, and joins once the two straps are redrawn.
+PIN_CELLS    = $(filter-out fn_reset,$(ROW_CELLS))
+
+check-pins: build
+	@$(STAGE) $(PYTHON) -m udtally.checks.pin_access build/lef/udtally_site.lef $(PIN_CELLS:%=build/lef/%.lef)
+
 pytest: deps
 	@$(STAGE) $(PYTHON) -m pytest -q tests
 
@@ -59,7 +66,7 @@ signoff: build characterise
 hand-check: signoff
 	@$(STAGE) $(PYTHON) -m udtally.checks.hand_check
 
-test: build check-template check-rules pytest signoff hand-check
+test: build check-template check-rules check-pins pytest signoff hand-check
 
 # ----------------------------------------------------------------------------
 # Datasheets
