@@ -29,7 +29,7 @@ INPUT_FINGERS  = 16
 LOAD_FINGERS   = 4
 MIRROR_FINGERS = 8
 
-# Common-centroid finger order, P for XMI1 (PHI) and T for XMI2 (TH). Each
+# Common-centroid finger order, P for MI1 (PHI) and T for MI2 (TH). Each
 # half mirrors into the other with P and T swapped, so a DP drain and a DT
 # drain flank the centre for the two risers, and linear and quadratic
 # gradients both cancel.
@@ -177,7 +177,7 @@ def input_island(sizes):
     dummy = Gate("dummy", "S", sizes.input_length, sizes.finger, "high")
     nets, gates = ["S", "S"], [dummy]
     for pair in pairs:
-        device, gate, drain, row = ("XMI1", "PHI", "DP", "low") if pair[0] == "P" else ("XMI2", "TH", "DT", "high")
+        device, gate, drain, row = ("MI1", "PHI", "DP", "low") if pair[0] == "P" else ("MI2", "TH", "DT", "high")
         nets += [drain, "S"]
         gates += [Gate(device, gate, sizes.input_length, sizes.finger, row)] * 2
     nets.append("S")
@@ -208,17 +208,17 @@ def plan_about(sizes, origin):
     pads["E_B"] = max(spots, key=lambda x: (abs(x - pads["TH"]), -abs(x - middle)))
     reach = max(0, sizes.tail_length / 2 - CONTACT / 2 - rule("Cnt.d"))
     contact = snap(min(max(pads["E_B"], middle - reach), middle + reach))
-    tail = Gate("XMT", "E_B", sizes.tail_length, sizes.tail_width, "low", contact)
-    inverter_b = Gate("XMNB", "B", sizes.short_length, sizes.inverter_nmos, "middle")
+    tail = Gate("MT", "E_B", sizes.tail_length, sizes.tail_width, "low", contact)
+    inverter_b = Gate("MNB", "B", sizes.short_length, sizes.inverter_nmos, "middle")
     inputs = Island(inputs.columns + [vss, q], inputs.nets + ["VSS", "Q"], inputs.gates + [tail, inverter_b])
 
-    # cross pair A B B A, XMX1 outside
+    # cross pair A B B A, MX1 outside
     cross = long_pitch(sizes.cross_length)
     hold = long_pitch(sizes.short_length)
     b = snap(q + ISLAND_GAP)
     cross_right = Island([b, b + cross, b + 2 * cross], ["B", "VSS", "A"],
-                         [Gate("XMX2", "A", sizes.cross_length, sizes.finger, "high"),
-                          Gate("XMX1", "B", sizes.cross_length, sizes.finger, "high")])
+                         [Gate("MX2", "A", sizes.cross_length, sizes.finger, "high"),
+                          Gate("MX1", "B", sizes.cross_length, sizes.finger, "high")])
 
     # Left side from the outside in: Q_B inverter, hold pair, cross pair. Each
     # inverter has its output beside the nearest riser of its input net, and
@@ -229,32 +229,32 @@ def plan_about(sizes, origin):
     vss_a = snap(q_b - inverter)
     a = snap(q_b + ISLAND_GAP)
     holds = Island([a, a + hold, a + 2 * hold], ["A", "VSS", "B"],
-                   [Gate("XMH1", "E", sizes.short_length, sizes.finger, "high"),
-                    Gate("XMH2", "E", sizes.short_length, sizes.finger, "high")])
+                   [Gate("MH1", "E", sizes.short_length, sizes.finger, "high"),
+                    Gate("MH2", "E", sizes.short_length, sizes.finger, "high")])
     a = snap(a + 2 * hold + ISLAND_GAP)
     cross_left = Island([a, a + cross, a + 2 * cross], ["A", "VSS", "B"],
-                        [Gate("XMX1", "B", sizes.cross_length, sizes.finger, "high"),
-                         Gate("XMX2", "A", sizes.cross_length, sizes.finger, "high")])
+                        [Gate("MX1", "B", sizes.cross_length, sizes.finger, "high"),
+                         Gate("MX2", "A", sizes.cross_length, sizes.finger, "high")])
     inverter_a = Island([vss_a, q_b], ["VSS", "Q_B"],
-                        [Gate("XMNA", "A", sizes.short_length, sizes.inverter_nmos, "middle")])
+                        [Gate("MNA", "A", sizes.short_length, sizes.inverter_nmos, "middle")])
     nmos = {"inverter_a": inverter_a, "hold": holds, "cross_left": cross_left, "inputs": inputs,
             "cross_right": cross_right}
 
     # loads and mirrors about the centre
     load = long_pitch(sizes.load_length)
     nets, gates = ["VDD"], []
-    for device, gate, drain, fingers in (("XMM1", "DP", "A", MIRROR_FINGERS), ("XMD1", "DP", "DP", LOAD_FINGERS),
-                                         ("XMD2", "DT", "DT", LOAD_FINGERS), ("XMM2", "DT", "B", MIRROR_FINGERS)):
+    for device, gate, drain, fingers in (("MM1", "DP", "A", MIRROR_FINGERS), ("MD1", "DP", "DP", LOAD_FINGERS),
+                                         ("MD2", "DT", "DT", LOAD_FINGERS), ("MM2", "DT", "B", MIRROR_FINGERS)):
         for _ in range(fingers // 2):
             nets += [drain, "VDD"]
             gates += [Gate(device, gate, sizes.load_length, sizes.finger, "pmos")] * 2
     half = (len(nets) - 1) // 2
     mirror = Island([snap((index - half) * load) for index in range(len(nets))], nets, gates, pmos=True)
     pmos = {"inverter_a": Island([vss_a, q_b], ["VDD", "Q_B"],
-                                 [Gate("XMPA", "A", sizes.short_length, sizes.inverter_pmos, "middle")], True),
+                                 [Gate("MPA", "A", sizes.short_length, sizes.inverter_pmos, "middle")], True),
             "mirror": mirror,
             "inverter_b": Island([vss, q], ["VDD", "Q"],
-                                 [Gate("XMPB", "B", sizes.short_length, sizes.inverter_pmos, "middle")], True)}
+                                 [Gate("MPB", "B", sizes.short_length, sizes.inverter_pmos, "middle")], True)}
     if mirror.columns[0] - ISLAND_GAP < q_b - 1e-9 or mirror.columns[-1] + ISLAND_GAP > vss + 1e-9:
         raise ValueError("the PMOS loads and mirrors are wider than the NMOS row")
 
@@ -554,8 +554,14 @@ def draw(name="sttl_sense_x1", sizes=None):
 
     drawing.pin("Metal1", "S", *box_of(sense.column(pads["S"])))
 
+    # The Metal2 riser over the S column leaves no room for a Via1 from the
+    # router, so the Metal3 line is part of the pin as well.
+    line_ends = inputs.columns_of("S")
+    drawing.pin("Metal3", "S", min(line_ends) - VIA_END, lines["S"] - WIRE_HALF,
+                max(line_ends) + VIA_END, lines["S"] + WIRE_HALF)
+
     # E_B over the tail contact
-    contact = next(gate.contact for gate in inputs.gates if gate.device == "XMT")
+    contact = next(gate.contact for gate in inputs.gates if gate.device == "MT")
     drawing.pin("Metal1", "E_B", min(pads["E_B"], contact) - PAD_HALF, rows.low - CONTACT / 2,
                 max(pads["E_B"], contact) + PAD_HALF, first_track_above(rows.low + CONTACT / 2 + VIA_END) + VIA_END)
 
