@@ -15,6 +15,7 @@ from post import BenchError, named_figures  # noqa: E402
 from sense_sizing_sweep import CDL, SweepError, bench_deck  # noqa: E402
 from udtally.characterise.corners import CornerError, corner, header  # noqa: E402
 from udtally.characterise.simulate import Run, SimulationError, execute_all  # noqa: E402
+from udtally.netlist import spice_copy  # noqa: E402
 
 RUNS = Path("build/sense_sizing/check")
 
@@ -157,8 +158,8 @@ def judge(bench, hand, bands=BANDS):
 
 def simulate(folder=ROOT / RUNS):
     where = corner(CORNER)
-    netlist = ROOT / CDL
     folder = Path(folder)
+    netlist = spice_copy(ROOT / CDL, folder)
     for stale in (sense_sizing.POINTS_FILE, "operating_points.txt"):
         for run_folder in (folder / "transient", folder / "op"):
             (run_folder / stale).unlink(missing_ok=True)

@@ -19,6 +19,7 @@ from post import BenchError  # noqa: E402
 from sense_sizing_report import ReportError, run_commit  # noqa: E402
 from udtally.characterise.corners import corner, header  # noqa: E402
 from udtally.characterise.simulate import Run, SimulationError, execute_all  # noqa: E402
+from udtally.netlist import spice_text  # noqa: E402
 
 CELL    = "sttl_sense_x1"
 CDL     = Path("cells/sttl_sense_x1.cdl")
@@ -32,11 +33,11 @@ MAX_JOBS = 3
 # ----------------------------------------------------------------------------
 
 GROUPS = {
-    "input":  ("XMI1", "XMI2"),
-    "tail":   ("XMT",),
-    "diode":  ("XMD1", "XMD2"),
-    "mirror": ("XMM1", "XMM2"),
-    "cross":  ("XMX1", "XMX2"),
+    "input":  ("MI1", "MI2"),
+    "tail":   ("MT",),
+    "diode":  ("MD1", "MD2"),
+    "mirror": ("MM1", "MM2"),
+    "cross":  ("MX1", "MX2"),
 }
 
 CANDIDATES = {
@@ -76,7 +77,7 @@ class SweepError(Exception):
 # Parameterised copies of the CDL
 # ----------------------------------------------------------------------------
 
-DEVICE = re.compile(r"^(?P<name>XM\w+)\s.*?\bw=(?P<w>[\d.]+)u\s+l=(?P<l>[\d.]+)u\s+ng=(?P<ng>\d+)\b", re.I)
+DEVICE = re.compile(r"^(?P<name>M\w+)\s.*?\bw=(?P<w>[\d.]+)u\s+l=(?P<l>[\d.]+)u\s+ng=(?P<ng>\d+)\b", re.I)
 
 
 def cdl_sizes(text):
@@ -171,8 +172,8 @@ def sweep(jobs, root=ROOT):
             folder.mkdir(parents=True, exist_ok=True)
             for stale in (sense_sizing.POINTS_FILE, "measures.log"):
                 (folder / stale).unlink(missing_ok=True)
-            netlist = folder / f"{CELL}.cdl"
-            netlist.write_text(resized_cdl(text, candidate))
+            netlist = folder / f"{CELL}.spice"
+            netlist.write_text(spice_text(resized_cdl(text, candidate)))
             runs.append((name, where, Run(f"{name} {label}", folder, bench_deck(where, netlist), [])))
     execute_all([run for _, _, run in runs], jobs)
 

@@ -72,8 +72,8 @@ def test_input_centroids_coincide(tmp_path):
     assert len(phi) == len(th) == sttl_sense_x1.INPUT_FINGERS
     assert sum(phi) / len(phi) == pytest.approx(sum(th) / len(th), abs=1e-4)
     placed = centroids(draw())
-    assert placed["XMI1"] == pytest.approx(sum(phi) / len(phi), abs=1e-4)
-    assert placed["XMI1"] == pytest.approx(placed["XMI2"], abs=1e-4)
+    assert placed["MI1"] == pytest.approx(sum(phi) / len(phi), abs=1e-4)
+    assert placed["MI1"] == pytest.approx(placed["MI2"], abs=1e-4)
 
 
 def test_input_fingers_sit_on_the_rule_pitch(tmp_path):
@@ -90,16 +90,16 @@ def test_split_input_order_moves_the_centroids_apart(tmp_path):
 
 
 def test_cross_pair_is_a_b_b_a():
-    fingers = [(finger.x, finger.device) for finger in draw().fingers if finger.device in ("XMX1", "XMX2")]
-    assert [device for _, device in sorted(fingers)] == ["XMX1", "XMX2", "XMX2", "XMX1"]
+    fingers = [(finger.x, finger.device) for finger in draw().fingers if finger.device in ("MX1", "MX2")]
+    assert [device for _, device in sorted(fingers)] == ["MX1", "MX2", "MX2", "MX1"]
     placed = centroids(draw())
-    assert placed["XMX1"] == pytest.approx(placed["XMX2"], abs=1e-4)
+    assert placed["MX1"] == pytest.approx(placed["MX2"], abs=1e-4)
 
 
 def test_pmos_row_mirrors_about_the_input_pair():
     placed = centroids(draw())
-    centre = placed["XMI1"]
-    for left, right in (("XMM1", "XMM2"), ("XMD1", "XMD2")):
+    centre = placed["MI1"]
+    for left, right in (("MM1", "MM2"), ("MD1", "MD2")):
         assert centre - placed[left] == pytest.approx(placed[right] - centre, abs=1e-4)
 
 # ----------------------------------------------------------------------------
@@ -112,7 +112,7 @@ def schematic_devices():
     devices = {}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].startswith("X"):
+        if words and words[0].startswith("M"):
             values = dict(re.findall(r"(\w+)=([\d.]+)u?", line))
             devices[words[0]] = (float(values["w"]), float(values["l"]), int(values["ng"]))
     return devices

@@ -294,8 +294,8 @@ def test_missing_coefficient_file_fails(tmp_path):
 
 def test_sides_of_the_hand_cdl():
     phi, th = mismatch.sides(mismatch.devices(CDL))
-    assert (phi.port, phi.input.name, phi.diode.name, phi.mirror.name) == ("PHI", "XMI1", "XMD1", "XMM1")
-    assert (th.port, th.input.name, th.diode.name, th.mirror.name) == ("TH", "XMI2", "XMD2", "XMM2")
+    assert (phi.port, phi.input.name, phi.diode.name, phi.mirror.name) == ("PHI", "MI1", "MD1", "MM1")
+    assert (th.port, th.input.name, th.diode.name, th.mirror.name) == ("TH", "MI2", "MD2", "MM2")
     assert phi.input.area == pytest.approx(4.0) and th.diode.area == pytest.approx(2.0)
 
 
@@ -309,14 +309,14 @@ def test_hand_formula_against_hand_number():
     # and mirrors 4 um2 give 1.0 mV. gm_diode / gm_input = 0.5 refers both
     # loads, so each side holds 4 + 0.5 + 0.25 mV², and sigma is sqrt(9.5).
     found = mismatch.devices(CDL)
-    gm = {device.name: 1e-4 for device in found} | {"XMI1": 4e-4, "XMI2": 4e-4, "XMD1": 2e-4, "XMD2": 2e-4,
-                                                    "XMM1": 4e-4, "XMM2": 4e-4}
+    gm = {device.name: 1e-4 for device in found} | {"MI1": 4e-4, "MI2": 4e-4, "MD1": 2e-4, "MD2": 2e-4,
+                                                    "MM1": 4e-4, "MM2": 4e-4}
     sigma, parts = mismatch.sigma_in(found, gm, mismatch.coefficients(SENSE / "mismatch_params.lib"))
     assert sigma == pytest.approx(3.082207, rel=1e-6)
     assert sorted(term.role for term in parts) == ["diode load"] * 2 + ["input"] * 2 + ["mirror"] * 2
 
 
-@pytest.mark.parametrize("weaker, other", [("XMD1", "XMD2"), ("XMD2", "XMD1")])
+@pytest.mark.parametrize("weaker, other", [("MD1", "MD2"), ("MD2", "MD1")])
 def test_hand_formula_refers_each_side_by_its_own_ratio(weaker, other):
     # The weaker diode refers its side at 0.25, so that side holds
     # 4 + 0.125 + 0.0625 mV² and the other 4.75 mV².

@@ -260,19 +260,19 @@ def test_candidate_copy_changes_only_its_groups():
     resized = sense_sizing_sweep.resized_cdl(CDL_TEXT, sense_sizing_sweep.CANDIDATES["A"])
     before, after = CDL_TEXT.splitlines(), resized.splitlines()
     changed = {old.split()[0] for old, new in zip(before, after) if old != new}
-    assert changed == {"XMI1", "XMI2", "XMT", "XMD1", "XMD2", "XMM1", "XMM2", "XMX1", "XMX2"}
-    assert "XMI1 DP PHI S VSS sg13_lv_nmos w=4u l=0.75u ng=2 m=1" in after
-    assert "XMM2 B DT VDD VDD sg13_lv_pmos w=4u l=0.4u ng=4 m=1" in after
+    assert changed == {"MI1", "MI2", "MT", "MD1", "MD2", "MM1", "MM2", "MX1", "MX2"}
+    assert "MI1 DP PHI S VSS sg13_lv_nmos w=4u l=0.75u ng=2 m=1" in after
+    assert "MM2 B DT VDD VDD sg13_lv_pmos w=4u l=0.4u ng=4 m=1" in after
     assert sense_sizing_sweep.cdl_sizes(resized) == sense_sizing_sweep.CANDIDATES["A"]
 
 
 def test_missing_or_unequal_device_fails():
-    without = "\n".join(line for line in CDL_TEXT.splitlines() if not line.startswith("XMM2"))
-    with pytest.raises(sense_sizing_sweep.SweepError, match="XMM2"):
+    without = "\n".join(line for line in CDL_TEXT.splitlines() if not line.startswith("MM2"))
+    with pytest.raises(sense_sizing_sweep.SweepError, match="MM2"):
         sense_sizing_sweep.resized_cdl(without, sense_sizing_sweep.CANDIDATES["B"])
-    with pytest.raises(sense_sizing_sweep.SweepError, match="XMM2"):
+    with pytest.raises(sense_sizing_sweep.SweepError, match="MM2"):
         sense_sizing_sweep.cdl_sizes(without)
-    unequal = CDL_TEXT.replace("XMX2 B A VSS VSS sg13_lv_nmos w=2u", "XMX2 B A VSS VSS sg13_lv_nmos w=3u")
+    unequal = CDL_TEXT.replace("MX2 B A VSS VSS sg13_lv_nmos w=2u", "MX2 B A VSS VSS sg13_lv_nmos w=3u")
     with pytest.raises(sense_sizing_sweep.SweepError, match="cross devices"):
         sense_sizing_sweep.cdl_sizes(unequal)
 

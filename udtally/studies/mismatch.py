@@ -170,7 +170,7 @@ def operating_point_deck(corner, netlist, found, cell=CELL):
     names = []
     for device in found:
         name = f"gm_{device.name.lower()}"
-        lines += [f"let {name} = @n.xdut.{device.name.lower()}.n{device.model}[gm]", f"print {name}"]
+        lines += [f"let {name} = @n.xdut.x{device.name.lower()}.n{device.model}[gm]", f"print {name}"]
         names.append(name)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names

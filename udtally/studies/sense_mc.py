@@ -15,6 +15,7 @@ from pathlib import Path
 from udtally import provenance
 from udtally.characterise.corners import ROOT, CornerError, corner, read_corners
 from udtally.characterise.simulate import Run, SimulationError, execute
+from udtally.netlist import spice_copy
 from udtally.studies import mismatch
 from udtally.studies.sense_bench import (APPLIED_MV, BRACKET_MV, CELL, COMMON_SHARE, E_B_RISE_NS, E_FALL_NS,
                                          LOAD_FF, RESOLUTION_MV, STEPS, BenchError, decision_deck,
@@ -273,13 +274,16 @@ def study(options):
     found = mismatch.devices(ROOT / SCHEMATIC)
     seeds = range(1, options.samples + 1)
     folder = Path(options.build) / "mc"
+    schematic = spice_copy(ROOT / SCHEMATIC, folder)
+    if options.schematic:
+        netlist = schematic
     print(f"{CELL}: {described}, corners {', '.join(names)}, {options.samples} samples per corner, "
           f"seeds 1 to {options.samples}, {options.jobs} jobs", flush=True)
 
     started = time.monotonic()
     results, samples = {}, []
     for where in corners:
-        gm = mismatch.transconductances(where, ROOT / SCHEMATIC, found, folder / "op" / where.name)
+        gm = mismatch.transconductances(where, schematic, found, folder / "op" / where.name)
         hand, parts = mismatch.sigma_in(found, gm, spreads)
         runs = sample_runs(where, netlist, seeds, folder / "runs")
         execute_with_progress(runs, options.jobs, where.name)
