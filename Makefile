@@ -50,12 +50,8 @@ check-template: build
 check-rules: deps
 	@$(STAGE) $(PYTHON) -m udtally.checks.rule_deck
 
-# fn_reset is held out while its R and R_B have no access point, a listed
-# miss of tests/test_pin_access.py, and joins once the two straps are redrawn.
-PIN_CELLS    = $(filter-out fn_reset,$(ROW_CELLS))
-
 check-pins: build
-	@$(STAGE) $(PYTHON) -m udtally.checks.pin_access build/lef/udtally_site.lef $(PIN_CELLS:%=build/lef/%.lef)
+	@$(STAGE) $(PYTHON) -m udtally.checks.pin_access build/lef/udtally_site.lef $(ROW_CELLS:%=build/lef/%.lef)
 
 pytest: deps
 	@$(STAGE) $(PYTHON) -m pytest -q tests

@@ -22,24 +22,12 @@ def site(tmp_path_factory):
     return out / "lef" / "udtally_site.lef"
 
 
-def built(tmp_path, name):
-    build([name], tmp_path)
-    return [tmp_path / "lef" / "udtally_site.lef", tmp_path / "lef" / f"{name}.lef"]
-
 # ----------------------------------------------------------------------------
-# Library cells
+# Blocks
 # ----------------------------------------------------------------------------
 
-
-@pytest.mark.parametrize("name", ["cw_unit", "sttl_engen", "sttl_join3", "sttl_sense_x1"])
-def test_row_cell_pins_have_access(tmp_path, name):
-    assert check(built(tmp_path, name)) == []
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: fn_reset's R and R_B are gate straps between two Metal1 "
-                                       "tracks, redrawn with the routed slice")
-def test_fn_reset_pins_have_access(tmp_path):
-    assert check(built(tmp_path, "fn_reset")) == []
+# Every row cell of the library is checked by make check-pins, in one
+# OpenROAD run that takes about 100 s, most of it on fn_reset's N strap.
 
 
 def test_block_is_left_out_and_named(tmp_path, site):
