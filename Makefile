@@ -5,7 +5,7 @@
 SHELL       := /bin/bash
 PYTHON      ?= python3
 SIGNOFF     ?= signoff
-ROW_CELLS    = cw_unit fn_reset sttl_engen sttl_join3 sttl_sense_x1
+ROW_CELLS    = cw_unit fn_reset sttl_engen sttl_join3 sttl_sense_x1 t_bias
 CELLS        = $(ROW_CELLS) cw_unit_row4
 LOGIC_CELLS  = sttl_engen sttl_join3 sttl_sense_x1
 STAGE        = TIMEFORMAT="stage $@: %R s"; time

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from udtally.cells import cw_unit, cw_unit_row4, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1
+from udtally.cells import cw_unit, cw_unit_row4, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias
 from udtally.views.lef import LefError, site_lef, write_lef
 
 # cell name: (generator module, row cell)
@@ -16,6 +16,7 @@ CELLS = {
     "sttl_engen":    (sttl_engen,    True),
     "sttl_join3":    (sttl_join3,    True),
     "sttl_sense_x1": (sttl_sense_x1, True),
+    "t_bias":        (t_bias,        True),
     "cw_unit_row4":  (cw_unit_row4,  False),
 }
 

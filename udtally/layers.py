@@ -12,6 +12,7 @@ LAYERS = {
     "Metal2":       10,
     "pSD":          14,
     "Via1":         19,
+    "SalBlock":     28,
     "Via2":         29,
     "Metal3":       30,
     "NWell":        31,
@@ -20,8 +21,10 @@ LAYERS = {
     "Metal4":       50,
     "Via4":         66,
     "Metal5":       67,
+    "EXTBlock":     111,
     "TopVia1":      125,
     "TopMetal1":    126,
+    "PolyRes":      128,
     "Vmim":         129,
     "prBoundary":   189,
 }

@@ -50,6 +50,23 @@ RULES = {
     "Cnt.g1":      (0.09,   "Min. pSD space to Cont on nSD-Activ"),
     "Cnt.g2":      (0.09,   "Min. pSD overlap of Cont on pSD-Activ"),
 
+    # SalBlock and EXTBlock
+    "Sal.a":       (0.42,   "Min. SalBlock width"),
+    "Sal.b":       (0.42,   "Min. SalBlock space or notch"),
+    "Sal.c":       (0.20,   "Min. SalBlock extension over Activ or GatPoly"),
+    "Sal.d":       (0.20,   "Min. SalBlock space to unrelated Activ or GatPoly"),
+    "Sal.e":       (0.20,   "Min. SalBlock space to Cont"),
+    "EXTB.a":      (0.31,   "Min. EXTBlock width"),
+    "EXTB.b":      (0.31,   "Min. EXTBlock space or notch"),
+    "EXTB.c":      (0.31,   "Min. EXTBlock space to pSD"),
+
+    # Rppd
+    "Rppd.a":      (0.50,   "Min. GatPoly width"),
+    "Rppd.b":      (0.18,   "Min. pSD enclosure of GatPoly"),
+    "Rppd.c":      (0.20,   "Min. and max. SalBlock space to Cont"),
+    "Rppd.d":      (0.18,   "Min. EXTBlock enclosure of GatPoly"),
+    "Rppd.e":      (0.50,   "Min. SalBlock length"),
+
     # Metal1
     "M1.a":        (0.16,   "Min. Metal1 width"),
     "M1.b":        (0.18,   "Min. Metal1 space or notch"),
