@@ -10,8 +10,8 @@ from udtally.checks import hand_check
 
 def write_values(path, **ratios):
     lines = ["row,where,value,unit,netlist"]
-    for row, (hand, _, _, _) in hand_check.CHECKS.items():
-        lines.append(f"{row},tt,{hand() * ratios.get(row, 1.05):.6g},x,layout")
+    for row, (hand, least, most, _) in hand_check.CHECKS.items():
+        lines.append(f"{row},tt,{hand() * ratios.get(row, (least + most) / 2):.6g},x,layout")
         lines.append(f"{row},ss,{hand() * 9:.6g},x,layout")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -67,3 +67,47 @@ def test_missing_row_fails(tmp_path):
     path.write_text("row,where,value\nunit_capacitance_low,tt,13.1\n")
     with pytest.raises(hand_check.HandError, match="reset_on_resistance"):
         hand_check.judge(hand_check.read_values(path))
+
+
+# ----------------------------------------------------------------------------
+# T divider
+# ----------------------------------------------------------------------------
+
+def test_hand_divider_ratio():
+    assert hand_check.divider_ratio() == 0.75
+
+
+def test_hand_source_resistance():
+    segment = 260 * 155 / 0.666 + 2 * 35 / 0.66
+    assert hand_check.source_resistance_kohm() == pytest.approx(0.75 * segment / 1000)
+    assert hand_check.source_resistance_kohm() == pytest.approx(45.46, abs=0.01)
+
+
+@pytest.mark.parametrize("row, ratio", [
+    ("t_ratio_low", 0.25 / 0.75),
+    ("t_ratio_low", 0.5),
+    ("t_source_resistance", 2.0),
+    ("t_source_resistance", 0.5),
+])
+def test_divider_upside_down_or_twice_off_fails(tmp_path, row, ratio):
+    values = hand_check.read_values(write_values(tmp_path / "values.csv", **{row: ratio}))
+    lines, good = hand_check.judge(values)
+    assert not good
+    assert any(line.startswith(f"FAIL {row}") for line in lines)
+
+
+@pytest.mark.parametrize("row", ["t_ratio_low", "t_source_resistance"])
+def test_missing_divider_row_fails(tmp_path, row):
+    path = write_values(tmp_path / "values.csv")
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(f"{row},tt")))
+    with pytest.raises(hand_check.HandError, match=f"no figure for {row} at tt"):
+        hand_check.judge(hand_check.read_values(path))
+
+
+@pytest.mark.parametrize("row", ["t_ratio_low", "t_source_resistance"])
+def test_garbled_divider_row_fails(tmp_path, row):
+    path = write_values(tmp_path / "values.csv")
+    text = path.read_text().replace(f"{row},tt,", f"{row},tt,x")
+    path.write_text(text)
+    with pytest.raises(hand_check.HandError, match="no number"):
+        hand_check.read_values(path)

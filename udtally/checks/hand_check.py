@@ -7,10 +7,10 @@ import csv
 import sys
 from pathlib import Path
 
-from udtally.cells import cw_unit, fn_reset
+from udtally.cells import cw_unit, fn_reset, t_bias
 
 # ----------------------------------------------------------------------------
-# Process figures, SG13G2 process specification, sections 2.1, 2.2 and 2.12
+# Process figures, SG13G2 process specification, sections 2.1, 2.2, 2.8 and 2.12
 # ----------------------------------------------------------------------------
 
 CMIM_AREA      = 1.5      # fF/um2, CMIMA
@@ -19,6 +19,9 @@ VTN            = 0.50     # V, VTN10x013
 VTP            = 0.47     # V, magnitude of VTP10x013
 IDSN           = 480e-6   # A/um, IDSN013 at 1.2 V
 IDSP           = 215e-6   # A/um, magnitude of IDSP013 at 1.2 V
+RPPD_SHEET     = 260.0    # Ohm/sq, RSRPPD
+RPPD_DELTA     = 0.006    # um, DWRPPD
+RPPD_CONTACT   = 35.0     # Ohm um, RCRPPD
 VDD            = 1.2
 T_RATIO        = 0.75
 SWING          = 0.2
@@ -52,10 +55,26 @@ def on_resistance_kohm():
     return 1 / conductance / 1000
 
 
+def divider_ratio():
+    """T over VDD from the segment count: one segment above T, the rest below."""
+    return (t_bias.SEGMENTS - 1) / t_bias.SEGMENTS
+
+
+def source_resistance_kohm():
+    """One segment above T in parallel with the rest below, R times 3R over 4R."""
+    width = t_bias.SEGMENT_WIDTH
+    segment = RPPD_SHEET * t_bias.SEGMENT_LENGTH / (width + RPPD_DELTA) + 2 * RPPD_CONTACT / width
+    below = (t_bias.SEGMENTS - 1) * segment
+    return segment * below / (segment + below) / 1000
+
+
 # row of values.csv: (hand value, least and greatest measured/hand, why the band)
 CHECKS = {
     "unit_capacitance_low": (unit_ff, 1.0, 1.15, "the extraction adds plate wiring to the MIM"),
     "reset_on_resistance": (on_resistance_kohm, 1.0, 1.8, "the hand estimate leaves out the body effect"),
+    "t_ratio_low": (divider_ratio, 0.99, 1.01, "equal segments"),
+    "t_source_resistance": (source_resistance_kohm, 0.95, 1.05,
+                            "the kit model's width is 12 nm over the drawn one, against 6 nm in DWRPPD"),
 }
 CORNER = "tt"
 
