@@ -159,27 +159,18 @@ def test_missing_output_fails(tmp_path, name, message):
         t_bias_dc.figures(folder)
 
 
-@pytest.mark.parametrize("name, text, message", [
-    ("t_bias_inject.txt", " 1.0e-06  nan\n", "not finite"),
-    ("t_bias_inject.txt", " 1.0e-06  9.4e-01\n", "fewer than two"),
-    ("t_bias_inject.txt", " 1.0e-06  9.4e-01\n 1.0e-06  9.5e-01\n", "does not change"),
-    ("t_bias_temp.txt", " 2.7e+01  9.0e-01  2.7e+01\n 2.8e+01\n", "unequal"),
+@pytest.mark.parametrize("name, edit, message", [
+    ("t_bias_inject.txt", lambda text: " 1.0e-06  nan\n", "not finite"),
+    ("t_bias_inject.txt", lambda text: " 1.0e-06  9.4e-01\n", "fewer than two"),
+    ("t_bias_inject.txt", lambda text: " 1.0e-06  9.4e-01\n 1.0e-06  9.5e-01\n", "does not change"),
+    ("t_bias_temp.txt", lambda text: " 2.7e+01  9.0e-01  2.7e+01\n 2.8e+01\n", "unequal"),
+    ("run.log", lambda text: text.replace("t_volts = 0.9\n", ""), "no line for t_volts"),
+    ("run.log", lambda text: text.replace("supply_ua = 4.99365", "supply_ua = 4.9x9"), "no number"),
+    ("run.log", lambda text: text.replace("vdd_volts = 1.2", "vdd_volts = 0"), "supply of 0"),
 ])
-def test_garbled_table_fails(tmp_path, name, text, message):
+def test_garbled_output_fails(tmp_path, name, edit, message):
     folder = copy_case(tmp_path)
-    (folder / name).write_text(text)
-    with pytest.raises(post.BenchError, match=message):
-        t_bias_dc.figures(folder)
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("t_volts = 0.9\n", "", "no line for t_volts"),
-    ("supply_ua = 4.99365", "supply_ua = 4.9x9", "no number"),
-    ("vdd_volts = 1.2", "vdd_volts = 0", "supply of 0"),
-])
-def test_missing_or_garbled_operating_point_fails(tmp_path, old, new, message):
-    folder = copy_case(tmp_path)
-    log = folder / "run.log"
-    log.write_text(log.read_text().replace(old, new))
+    path = folder / name
+    path.write_text(edit(path.read_text()))
     with pytest.raises(post.BenchError, match=message):
         t_bias_dc.figures(folder)
