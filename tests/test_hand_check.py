@@ -21,7 +21,7 @@ def write_run(folder, **ratios):
 
     lines = ["row,where,value,unit,netlist"]
     for name, check in hand_check.CHECKS.items():
-        value = check.hand(measured) * ratios.get(name, 1.02)
+        value = check.hand(measured) * ratios.get(name, (check.least + check.most) / 2)
         if "." in name:
             bench, figure = name.split(".")
             logs.setdefault((bench, check.corner), {})[figure] = value
@@ -135,3 +135,46 @@ def test_missing_decoupling_row_fails(tmp_path):
     values.write_text("\n".join(lines) + "\n")
     with pytest.raises(hand_check.HandError, match="t_decoupling at tt"):
         hand_check.judge(hand_check.Measured(values))
+
+
+# ----------------------------------------------------------------------------
+# T divider
+# ----------------------------------------------------------------------------
+
+def test_hand_divider_ratio():
+    assert hand_check.divider_ratio() == 0.75
+
+
+def test_hand_source_resistance():
+    segment = 260 * 155 / 0.666 + 2 * 35 / 0.66
+    assert hand_check.source_resistance_kohm() == pytest.approx(0.75 * segment / 1000)
+    assert hand_check.source_resistance_kohm() == pytest.approx(45.46, abs=0.01)
+
+
+@pytest.mark.parametrize("row, ratio", [
+    ("t_ratio_low", 0.25 / 0.75),
+    ("t_ratio_low", 0.5),
+    ("t_source_resistance", 2.0),
+    ("t_source_resistance", 0.5),
+])
+def test_divider_upside_down_or_twice_off_fails(tmp_path, row, ratio):
+    lines, good = hand_check.judge(hand_check.Measured(write_run(tmp_path, **{row: ratio})))
+    assert not good
+    assert any(line.startswith(f"FAIL {row}") for line in lines)
+
+
+@pytest.mark.parametrize("row", ["t_ratio_low", "t_source_resistance"])
+def test_missing_divider_row_fails(tmp_path, row):
+    path = write_run(tmp_path)
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(f"{row},tt")))
+    with pytest.raises(hand_check.HandError, match=f"no figure for {row} at tt"):
+        hand_check.judge(hand_check.Measured(path))
+
+
+@pytest.mark.parametrize("row", ["t_ratio_low", "t_source_resistance"])
+def test_garbled_divider_row_fails(tmp_path, row):
+    path = write_run(tmp_path)
+    text = path.read_text().replace(f"{row},tt,", f"{row},tt,x")
+    path.write_text(text)
+    with pytest.raises(hand_check.HandError, match="no number"):
+        hand_check.read_values(path)

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from udtally.cells import (cw_unit, cw_unit_row4, fill_bias_1, fill_bias_2, fn_reset, sttl_engen, sttl_join3,
-                           sttl_sense_x1, tap_bias)
+                           sttl_sense_x1, t_bias, tap_bias)
 from udtally.views.lef import LefError, site_lef, write_lef
 
 # cell name: (generator module, row cell)
@@ -17,6 +17,7 @@ CELLS = {
     "sttl_engen":    (sttl_engen,    True),
     "sttl_join3":    (sttl_join3,    True),
     "sttl_sense_x1": (sttl_sense_x1, True),
+    "t_bias":        (t_bias,        True),
     "tap_bias":      (tap_bias,      True),
     "fill_bias_1":   (fill_bias_1,   True),
     "fill_bias_2":   (fill_bias_2,   True),

@@ -11,10 +11,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from udtally.cells import cw_unit, fn_reset, tap_bias
+from udtally.cells import cw_unit, fn_reset, t_bias, tap_bias
 
 # ----------------------------------------------------------------------------
-# Process figures, SG13G2 process specification, sections 2.1, 2.2, 2.12 and 2.16
+# Process figures, SG13G2 process specification, sections 2.1, 2.2, 2.8, 2.12 and 2.16
 # ----------------------------------------------------------------------------
 
 CMIM_AREA      = 1.5      # fF/um2, CMIMA
@@ -25,6 +25,9 @@ CMILLERN       = 0.36     # fF/um, gate overlap of one NMOS edge
 CMILLERP       = 0.35     # fF/um, gate overlap of one PMOS edge
 TGOXPW         = 2.65     # nm, gate oxide of the NMOS in the PWell
 TGOXNW         = 2.45     # nm, gate oxide of the PMOS in the NWell
+RPPD_SHEET     = 260.0    # Ohm/sq, RSRPPD
+RPPD_DELTA     = 0.006    # um, DWRPPD
+RPPD_CONTACT   = 35.0     # Ohm um, RCRPPD
 VDD            = 1.2
 
 # ----------------------------------------------------------------------------
@@ -90,6 +93,19 @@ def release_step_mv(measured=None):
     return 1000 * (channel / 2 + overlap) / NODE_FF
 
 
+def divider_ratio(measured=None):
+    """T over VDD from the segment count: one segment above T, the rest below."""
+    return (t_bias.SEGMENTS - 1) / t_bias.SEGMENTS
+
+
+def source_resistance_kohm(measured=None):
+    """One segment above T in parallel with the rest below, R times 3R over 4R."""
+    width = t_bias.SEGMENT_WIDTH
+    segment = RPPD_SHEET * t_bias.SEGMENT_LENGTH / (width + RPPD_DELTA) + 2 * RPPD_CONTACT / width
+    below = (t_bias.SEGMENTS - 1) * segment
+    return segment * below / (segment + below) / 1000
+
+
 def decoupling_ff(measured=None):
     """Oxide capacitance of the drawn gates of tap_bias with the overlap at both edges of every finger."""
     nmos_area, pmos_area = tap_bias.gate_area()
@@ -146,6 +162,11 @@ CHECKS = {
     "t_decoupling_leakage":
         Check("tt", decoupling_leakage_na, 0.8, 1.25,
               "the extracted diffusions add junction leakage to the gate current"),
+    "t_ratio_low":
+        Check("tt", divider_ratio, 0.99, 1.01, "equal segments"),
+    "t_source_resistance":
+        Check("tt", source_resistance_kohm, 0.95, 1.05,
+              "the kit model's width is 12 nm over the drawn one, against 6 nm in DWRPPD"),
 }
 
 
