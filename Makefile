@@ -6,7 +6,7 @@ SHELL       := /bin/bash
 PYTHON      ?= python3
 SIGNOFF     ?= signoff
 ROW_CELLS    = cw_unit fn_reset sttl_engen sttl_join3 sttl_sense_x1 t_bias tap_bias fill_bias_1 fill_bias_2
-CELLS        = $(ROW_CELLS) cw_unit_row4
+CELLS        = $(ROW_CELLS) cw_unit_row4 cw_unit_row4_wide
 LOGIC_CELLS  = sttl_engen sttl_join3 sttl_sense_x1
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
@@ -69,12 +69,9 @@ test: build check-template check-rules check-pins pytest signoff hand-check
 # ----------------------------------------------------------------------------
 
 # Figures come from the signoff run and characterisation of this checkout.
-# The generator takes its figures from bench rows or Liberty arcs, and the
-# fillers have neither, so they are left out.
-DATASHEET_CELLS = $(filter-out fill_bias_%,$(ROW_CELLS))
 
 datasheets: signoff
-	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(DATASHEET_CELLS)
+	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS)
 
 # ----------------------------------------------------------------------------
 # Sense gate sizing

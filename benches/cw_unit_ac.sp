@@ -1,4 +1,4 @@
-* cw_unit_ac   capacitance of one unit tile and ratio error of a row of four
+* cw_unit_ac   capacitance of one unit tile and ratio error of rows of four
 
 .param t_ratio  = 0.75
 
@@ -25,6 +25,18 @@ xrow1 0 drive 0 0 n1 t vdd 0 cw_unit_row4
 xrow2 0 0 drive 0 n2 t vdd 0 cw_unit_row4
 xrow3 0 0 0 drive n3 t vdd 0 cw_unit_row4
 
+* ---------------------------------------------------------------------------
+* row of four with its first tile drawn larger, the same way
+* ---------------------------------------------------------------------------
+vw0 w0 t dc 0
+vw1 w1 t dc 0
+vw2 w2 t dc 0
+vw3 w3 t dc 0
+xwide0 drive 0 0 0 w0 t vdd 0 cw_unit_row4_wide
+xwide1 0 drive 0 0 w1 t vdd 0 cw_unit_row4_wide
+xwide2 0 0 drive 0 w2 t vdd 0 cw_unit_row4_wide
+xwide3 0 0 0 drive w3 t vdd 0 cw_unit_row4_wide
+
 .control
 let frequency = 1e6
 ac lin 1 $&frequency $&frequency
@@ -39,5 +51,13 @@ echo "tile0_ff = $&tile0_ff"
 echo "tile1_ff = $&tile1_ff"
 echo "tile2_ff = $&tile2_ff"
 echo "tile3_ff = $&tile3_ff"
+let wide0_ff = imag(i(vw0)) * scale
+let wide1_ff = imag(i(vw1)) * scale
+let wide2_ff = imag(i(vw2)) * scale
+let wide3_ff = imag(i(vw3)) * scale
+echo "wide0_ff = $&wide0_ff"
+echo "wide1_ff = $&wide1_ff"
+echo "wide2_ff = $&wide2_ff"
+echo "wide3_ff = $&wide3_ff"
 .endc
 .end

@@ -146,9 +146,26 @@ def test_tile_ratio_error_in_both_orders(tmp_path, position):
     folder = copy_case(tmp_path, "cw_unit_ac_run")
     values = [13.15] * 4
     values[position] = 13.30
-    (folder / "run.log").write_text("".join(f"tile{index}_ff = {value}\n" for index, value in enumerate(values)))
+    lines = [f"tile{index}_ff = {value}\n" for index, value in enumerate(values)]
+    lines += [f"wide{index}_ff = 13.15\n" for index in range(4)]
+    (folder / "run.log").write_text("".join(lines))
     mean = sum(values) / 4
     assert cw_unit_ac.figures(folder)["ratio_error_pct"] == pytest.approx(100 * (13.30 - mean) / mean)
+
+
+def test_wide_row_ratio_error():
+    tiles = [13.7699, 13.1633, 13.1634, 13.1471]
+    mean = sum(tiles) / 4
+    figures = cw_unit_ac.figures(CASES / "cw_unit_ac_run")
+    assert figures["wide_ratio_error_pct"] == pytest.approx(100 * (13.7699 - mean) / mean, rel=1e-6)
+
+
+def test_missing_wide_tile_fails(tmp_path):
+    folder = copy_case(tmp_path, "cw_unit_ac_run")
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("wide3_ff = 13.1471\n", ""))
+    with pytest.raises(post.BenchError, match="wide3_ff"):
+        cw_unit_ac.figures(folder)
 
 
 def test_missing_tile_fails(tmp_path):

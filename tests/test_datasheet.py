@@ -302,3 +302,21 @@ def test_commit_stamp_leaves_out_the_written_files(tmp_path):
     assert provenance.run_commit(tmp_path, ["out.csv"]).endswith("-dirty")
     with pytest.raises(provenance.ProvenanceError, match="failed"):
         provenance.run_commit(tmp_path / "nothere")
+
+
+def test_cell_without_devices_needs_no_figures():
+    description = datasheet.describe("fill_bias_1", datasheet.module_of("fill_bias_1"), Inputs())
+    assert description["devices"] is False
+
+
+@pytest.mark.parametrize("new, message", [
+    ('devices = "no"', "not true or false"),
+    ('devices = false\nspecs = ["t_decoupling"]', "without devices has no specs"),
+    ("", "no specs, and fill_bias_1 has no logic"),
+])
+def test_cell_without_devices_is_stated_plainly(tmp_path, new, message):
+    text = (ROOT / "doc/cells/src/fill_bias_1.toml").read_text()
+    (tmp_path / "fill_bias_1.toml").write_text(text.replace("devices = false", new, 1))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.describe("fill_bias_1", datasheet.module_of("fill_bias_1"),
+                           Inputs(sources=str(tmp_path / "{cell}.toml")))

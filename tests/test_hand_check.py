@@ -9,13 +9,18 @@ from udtally.checks import hand_check
 
 OFF_PA = 3000.0
 NODE_FF = 50.0
+SOURCE_KOHM = 50.0
+DECAP_FF = 400.0
 
 
 def write_run(folder, **ratios):
     """values.csv and post logs in which every checked figure is its hand value times a ratio."""
     logs = {("fn_reset_dc", "ss"): {"off_pa": OFF_PA, "node_ff": NODE_FF}}
+    rows = {("t_source_resistance", "ss"): SOURCE_KOHM, ("t_decoupling", "ss"): DECAP_FF}
 
     def measured(name, corner):
+        if (name, corner) in rows:
+            return rows[(name, corner)]
         bench, figure = name.split(".")
         return logs[(bench, corner)][figure]
 
@@ -28,7 +33,7 @@ def write_run(folder, **ratios):
         else:
             lines.append(f"{name},{check.corner},{value:.6g},x,layout")
             other = "ss" if check.corner == "tt" else "tt"
-            lines.append(f"{name},{other},{value * 9:.6g},x,layout")
+            lines.append(f"{name},{other},{rows.get((name, other), value * 9):.6g},x,layout")
     values = folder / "values.csv"
     values.write_text("\n".join(lines) + "\n")
     for (bench, corner), figures in logs.items():
@@ -40,6 +45,11 @@ def write_run(folder, **ratios):
 
 def test_hand_unit_capacitance():
     assert hand_check.unit_ff() == pytest.approx(12.64)
+
+
+def test_hand_wide_ratio_error():
+    # 2 * (1.5 * 2.05^2 + 0.04 * 8.2) = 13.2635 fF against 12.64 fF, mean 12.7959 fF
+    assert hand_check.wide_ratio_error_pct() == pytest.approx(100 * 0.75 * 0.6235 / 12.7959, rel=1e-4)
 
 
 def test_hand_on_resistance():
@@ -56,6 +66,13 @@ def test_hand_droop():
     # 3 nA for 10 ns on 300 fF and 50 fF
     figures = {"fn_reset_dc.off_pa": OFF_PA, "fn_reset_dc.node_ff": NODE_FF}
     assert hand_check.droop_mv(lambda name, corner: figures[name]) == pytest.approx(0.3 / 3.5)
+
+
+def test_hand_powerup():
+    # 50 kOhm on 6 * 400 fF and 6 * 350 fF, ln(0.81 V / 1 mV) time constants
+    figures = {"t_source_resistance": SOURCE_KOHM, "t_decoupling": DECAP_FF, "fn_reset_dc.node_ff": NODE_FF}
+    expected = 50e3 * 4.5e-12 * 1e6 * 6.6970
+    assert hand_check.powerup_us(lambda name, corner: figures[name]) == pytest.approx(expected, rel=1e-4)
 
 
 def test_hand_decoupling():
@@ -103,10 +120,11 @@ def test_missing_columns_fail():
 
 
 def test_missing_row_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value\nunit_capacitance_low,tt,13.1\n")
-    with pytest.raises(hand_check.HandError, match="reset_on_resistance"):
-        hand_check.judge(hand_check.Measured(path))
+    values = write_run(tmp_path)
+    lines = [line for line in values.read_text().splitlines() if not line.startswith("reset_on_resistance,")]
+    values.write_text("\n".join(lines) + "\n")
+    with pytest.raises(hand_check.HandError, match="reset_on_resistance at tt"):
+        hand_check.judge(hand_check.Measured(values))
 
 
 def test_missing_post_log_fails(tmp_path):

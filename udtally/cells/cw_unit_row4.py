@@ -20,12 +20,14 @@ PINS = {
 }
 
 
-def build():
-    tile = cw_unit.build()
-    drawing = Drawing("cw_unit_row4", COUNT * tile.width, row=False)
-    for index in range(COUNT):
-        drawing.cell.add(gdstk.Reference(tile.cell, (index * tile.width, 0)))
-    drawing.children.append(tile.cell)
+def draw_row(name, tiles):
+    """Tiles of one width abutted in a row, with top-level pins over their metal."""
+    tile = tiles[0]
+    drawing = Drawing(name, COUNT * tile.width, row=False)
+    for index, placed in enumerate(tiles):
+        drawing.cell.add(gdstk.Reference(placed.cell, (index * tile.width, 0)))
+        if placed.cell not in drawing.children:
+            drawing.children.append(placed.cell)
 
     # top-level pins over the tiles' own metal
     stripe = rule("Vn.a") / 2 + rule("Vn.c")
@@ -45,3 +47,7 @@ def build():
     drawing.pin("Metal1", "VDD", 0, template.VDD_Y - half, width, template.VDD_Y + half)
     drawing.rect("prBoundary", 0, 0, width, template.HEIGHT)
     return drawing
+
+
+def build():
+    return draw_row("cw_unit_row4", [cw_unit.build()] * COUNT)

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from udtally.cells import cw_unit, fn_reset, t_bias, tap_bias
+from udtally.cells import cw_unit, cw_unit_row4, cw_unit_row4_wide, fn_reset, t_bias, tap_bias
 
 # ----------------------------------------------------------------------------
 # Process figures, SG13G2 process specification, sections 2.1, 2.2, 2.8, 2.12 and 2.16
@@ -48,6 +48,15 @@ SWING          = 0.2
 NODE_FF        = 300.0
 DROOP_NS       = 10.0
 
+# ----------------------------------------------------------------------------
+# Power-up of T, benches/t_bias_powerup.sp at ss
+# ----------------------------------------------------------------------------
+
+VDD_SS         = 1.08
+POWERUP_TAPS   = 6
+POWERUP_NODES  = 6
+SETTLED_V      = 1e-3
+
 # Gate current at T = 0.75 VDD from ngspice on the kit's tt models at 27 C,
 # one finger w = 10 um, l = 2 um of each kind biased as in tap_bias
 # (tests/cases/tap_bias_gate_current.sp).
@@ -70,6 +79,16 @@ def unit_ff(measured=None):
     """Two MIM squares from the area and perimeter capacitance."""
     side = cw_unit.MIM_SIDE
     return 2 * (CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side)
+
+
+def wide_ratio_error_pct(measured=None):
+    """Ratio error of a row of four whose first tile has larger squares, from area and perimeter."""
+    def tile(side):
+        return 2 * (CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side)
+
+    wide, unit = tile(cw_unit_row4_wide.WIDE_SIDE), tile(cw_unit.MIM_SIDE)
+    mean = (wide + (cw_unit_row4.COUNT - 1) * unit) / cw_unit_row4.COUNT
+    return 100 * (wide - mean) / mean
 
 
 def on_resistance_kohm(measured=None):
@@ -131,6 +150,19 @@ def droop_mv(measured):
     return current_pa * 1e-12 * DROOP_NS * 1e-9 / (node_ff * 1e-15) * 1000
 
 
+def powerup_us(measured):
+    """Time for T to settle within 1 mV through the divider's source resistance.
+
+    The source resistance, the decoupling of one tap_bias and the capacitance
+    that a closed switch adds to its node come from their own benches at ss.
+    """
+    source_kohm = measured("t_source_resistance", "ss")
+    node_ff = NODE_FF + measured("fn_reset_dc.node_ff", "ss")
+    total_ff = POWERUP_TAPS * measured("t_decoupling", "ss") + POWERUP_NODES * node_ff
+    constant_us = source_kohm * 1e3 * total_ff * 1e-15 * 1e6
+    return constant_us * math.log(T_RATIO * VDD_SS / SETTLED_V)
+
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
@@ -149,6 +181,8 @@ class Check:
 CHECKS = {
     "unit_capacitance_low":
         Check("tt", unit_ff, 1.0, 1.15, "the extraction adds plate wiring to the MIM"),
+    "cw_unit_ac.wide_ratio_error_pct":
+        Check("tt", wide_ratio_error_pct, 0.85, 1.05, "the plate wiring, equal on every tile, adds to the mean"),
     "reset_on_resistance":
         Check("tt", on_resistance_kohm, 1.0, 1.8, "the hand estimate leaves out the body effect"),
     "fn_reset_dc.bare_step_mv":
@@ -162,6 +196,8 @@ CHECKS = {
     "t_decoupling_leakage":
         Check("tt", decoupling_leakage_na, 0.8, 1.25,
               "the extracted diffusions add junction leakage to the gate current"),
+    "t_powerup":
+        Check("ss", powerup_us, 0.9, 1.05, "T starts to charge during the VDD ramp"),
     "t_ratio_low":
         Check("tt", divider_ratio, 0.99, 1.01, "equal segments"),
     "t_source_resistance":

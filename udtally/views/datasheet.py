@@ -94,8 +94,13 @@ def describe(cell, module, inputs):
         if key not in description:
             raise DatasheetError(f"{path}: no {key}")
     logic = hasattr(module, "FUNCTIONS")
-    if not logic and not description.get("specs"):
+    devices = description.get("devices", True)
+    if not isinstance(devices, bool):
+        raise DatasheetError(f"{path}: devices is {devices!r}, not true or false")
+    if devices and not logic and not description.get("specs"):
         raise DatasheetError(f"{path}: no specs, and {cell} has no logic to characterise")
+    if not devices and (logic or description.get("specs")):
+        raise DatasheetError(f"{path}: a cell without devices has no specs or logic")
     described, pins = set(description["pins"]), set(module.PINS)
     if described != pins:
         missing, extra = sorted(pins - described), sorted(described - pins)
@@ -512,7 +517,9 @@ def generate(cell, inputs=None, run=None):
     run = run or run_commit(inputs.root, inputs.out)
     used = [description["source"], Path(module.__file__), gds_path]
 
-    if hasattr(module, "FUNCTIONS"):
+    if not description.get("devices", True):
+        figures_lines = paragraphs("The cell holds no device, so it has no electrical figures.")
+    elif hasattr(module, "FUNCTIONS"):
         summaries = liberty_figures(cell, inputs)
         figures_lines = liberty_section(summaries, run) + constraint_lines(summaries)
         used += [inputs.path(inputs.liberty, corner=corner) for corner in CORNERS]
