@@ -56,12 +56,12 @@ The findings are listed in the following table.
      - 2 kΩ on a 112 fF node is 0.22 ns, so a 4 τ lead takes 0.9 ns at ss.
      - moderate
      - The reset switch is held to 1 kΩ over T ± 0.2 V at every corner, and the lead is stated against a measured kick residual of at most 2 mV.
-     - fn_reset_dc passes at tt (0.43 kΩ) and ss (0.92 kΩ) in the signoff run of this revision. At ss and -40 C it gives 2.82 kΩ (signoff sim), which misses the limit and stands in the pending list. The kick residual in pop73_timing is pending.
+     - fn_reset is a 30 µm PMOS with half-size dummies. With its T side held at 0.75·VDD less 0.05 V, fn_reset_dc gives at most 0.21 kΩ at tt and 0.39 kΩ at ss, and 0.61 kΩ at ss, -40 C, where a 300 fF node settles to 0.1 mV in 0.84 ns (signoff run at 5b1c0b2, below). The kick residual in pop73_timing is pending.
    * - R9
      - 5 µA at 1.2 V is 240 kΩ with a 45 kΩ source at 0.75 VDD. 18 to 54 fC per cycle from the tails with 0.5 pF on T put T 92 mV low at release.
      - moderate
      - The 45 kΩ source is stated, T carries at least 2 pF of decoupling in tap_bias, and the dip at release is held inside the common-mode window.
-     - Pending: t_bias_dc and T at release in pop73_timing.
+     - t_bias gives T = 0.75·VDD with a source resistance of 45.1 kΩ at tt and 50.6 kΩ at ss (t_bias_dc). One tap_bias gives 429 fF at tt and 406 fF at ss (tap_bias_ac), so the six cells beside the six fn_reset cells hold 2.44 pF at ss. T at release in pop73_timing is pending.
    * - R10
      - VDD ramps with E low at -40 C: RESET never closes, the nodes are never reset, and DONE rises late on a count that was never sampled.
      - moderate
@@ -73,7 +73,47 @@ The findings are listed in the following table.
      - The first-layer gates precharge with PLATE, before RESET closes.
      - Pending: the phase margins of pop73_timing.
 
-2 Later changes
+2 Review of revision 3
+----------------------
+
+Revision 3 states how the reset switch is measured and how its charge is cancelled, states the T network and the power-up hold, and adds the routed slice. One reviewer who had no part in it worked its cases in small ngspice decks with the kit's models. The findings are listed in the following table, with the run that covers each fix. Figures are from the extracted netlists in ``signoff run signoff/udtally.toml`` at commit 5b1c0b2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Six 54 µm switches step each 300 fF node by +107 mV at tt when RESET opens and put 29 fC each into T. A skew of 10 ps between two R_B edges leaves 14 mV between PHI and TH.
+     - serious
+     - The switch is kept near 24 µm, with half-size dummies on the node side and the T side driven by the opposite phase. One R_B driver feeds a balanced tree, and a tap_bias sits beside every fn_reset.
+     - fn_reset_dc opens the drawn 30 µm switch on a 300 fF node with 50 ps edges. The step is -0.13 mV at tt and +0.04 mV at ss with the dummies, held to ±2 mV by the project row reset_release_step. The same switch without dummies, as a schematic device in the deck, steps the node by 53 mV at tt and puts 17.7 fC into T, against 0.14 fC with them. The skew of the R_B tree and the release differential of every compared pair are pending in pop73_timing.
+   * - R13
+     - Both terminals at T - 0.2 V gave 3.1 kΩ for 18 µm at ss, -40 C, a state that the macro never reaches.
+     - serious
+     - fn_reset_dc holds the T side at 0.75·VDD less 0.05 V and sweeps the node over it ± 0.2 V, and a settling figure is added.
+     - fn_reset_dc at tt and ss and the project rows at -40 C: at most 0.61 kΩ and 0.84 ns to 0.1 mV on 300 fF at ss, -40 C, against 1 kΩ and 1 ns. The switch was widened from 24 µm to 30 µm because 24 µm settled in 0.99 ns on the schematic at ss, -40 C, with no room for the extracted wiring.
+   * - R14
+     - With E high, T charges its decoupling and six nodes through 45 to 49 kΩ, and at 0.5 µs it is 66 mV low at ss, -40 C.
+     - moderate
+     - The hold is five time constants, about 1 µs.
+     - t_bias_powerup ramps VDD in 100 ns with six tap_bias cells and six fn_reset cells closed onto 300 fF nodes. T comes within 1 mV of its value 1.39 µs after VDD is valid at tt and 1.49 µs at ss, also at -40 C. Five time constants leave T 7.4 mV away at ss, so the 1 µs hold misses the 1 mV figure, and the rows t_powerup and t_powerup_cold stand in the pending list until the hold is restated.
+   * - R15
+     - The CI slow corner has the MIM at its largest, where the margin inequality is easiest to meet.
+     - moderate
+     - pop73_vectors, weights and sense_mc also run at ss with the MIM at bcs.
+     - Pending: pop73_vectors, weights and the macro part of sense_mc need pop73.
+   * - R16
+     - A slice node of two tiles and a 54 µm switch steps +264 mV at release, so the slice bench could not fail on the hazards it exists for.
+     - moderate
+     - Slice nodes are padded to the macro's node capacitance, node routes are drawn as in the macro, and a half-unit step comes from a half-swing plate.
+     - Pending: the routed slice and slice_function. Every row cell that the slice needs is built, and each passes OpenROAD's pin access on the kit's technology LEF (``make check-pins``).
+
+3 Later changes
 ---------------
 
-A change to the architecture gets one reviewer of the same kind before design work on it starts. No such change has been made since revision 2.
+A change to the architecture gets one reviewer of the same kind before design work on it starts. No such change has been made since revision 3. Two departures of the cells from its text are stated in their datasheets: fn_reset is a PMOS switch with dummies and no NMOS, because the NMOS of a transmission gate has no gate drive at T, and the switch is 30 µm rather than about 24 µm.

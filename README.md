@@ -21,6 +21,7 @@ The following tools must be on the machine.
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, benches, rebuilt views and planted faults |
 | ngspice, Magic, Netgen, KLayout | called by `signoff` |
+| OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) | pin access of the row cells on the kit's technology LEF |
 | IHP SG13G2 PDK under `$PDK_ROOT` | rule values, models and kit cells |
 | Python 3.11 with gdstk, klayout, matplotlib and pytest | generators, LEF writer, own checks, studies and tests |
 
@@ -35,7 +36,7 @@ The following table lists the top-level folders.
 | folder | contents |
 |---|---|
 | `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, characteriser, datasheet generator, own checks, studies |
-| `cells/` | CDL of every cell, written by hand |
+| `cells/` | CDL of every cell, written by hand in the kit's CDL convention (M, C and R lines) |
 | `lef/` | committed LEF abstracts, written by `udtally/views/lef.py` |
 | `lib/` | committed Liberty of the row cells at tt and ss, written by `udtally/characterise` |
 | `verilog/` | committed Verilog models of the logic cells, written by `udtally/characterise/verilog.py` |
@@ -54,7 +55,8 @@ The project's own checks run in `make test` next to `signoff`.
 |---|---|
 | `make check-rules` | the rule table against the values that the kit's KLayout DRC deck loads |
 | `make check-template` | every generated row cell against the row template |
-| `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification |
+| `make check-pins` | every signal pin of every row cell has an access point in OpenROAD's pin access, on the tracks of the row template and the kit's technology LEF (`udtally/checks/pin_access.py`) |
+| `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification and the kit's model cards, each in a stated band (`udtally/checks/hand_check.py`) |
 | `make characterise` | ends with `udtally/checks/hand_delay.py`, a hand-written delay deck of sttl_engen against the tt Liberty |
 
 The sizing of the sense gate is run by hand and is not part of `make test`. Each target writes a generated table that names its commit and netlist in its first lines.
