@@ -4,6 +4,9 @@
 * input pair, interdigitated about a common centroid
 MI1 DP PHI S VSS sg13_lv_nmos w=16u l=0.25u ng=16 m=1
 MI2 DT TH S VSS sg13_lv_nmos w=16u l=0.25u ng=16 m=1
+* end dummies of the input island, every terminal on S
+MDM1 S S S VSS sg13_lv_nmos w=1u l=0.25u ng=1 m=1
+MDM2 S S S VSS sg13_lv_nmos w=1u l=0.25u ng=1 m=1
 * tail switch, long so that it limits the current at high common mode
 MT S E_B VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 m=1
 * diode loads and their mirrors into A and B

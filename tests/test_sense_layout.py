@@ -129,6 +129,7 @@ def test_fingers_match_the_schematic(tmp_path):
     dummies = fingers.pop("dummy")
     assert dummies == [(sttl_sense_x1.FINGER, sttl_sense_x1.INPUT_LENGTH)] * 2
     devices = schematic_devices()
+    assert [devices.pop(name) for name in ("MDM1", "MDM2")] == [(sttl_sense_x1.FINGER, sttl_sense_x1.INPUT_LENGTH, 1)] * 2
     assert set(fingers) == set(devices)
     for device, (width, length, count) in devices.items():
         assert len(fingers[device]) == count, device
