@@ -4,13 +4,13 @@ Characterisation
 1 Method
 --------
 
-The row cells cw_unit, fn_reset, sttl_engen, sttl_join3 and sttl_sense_x1 are characterised by ``udtally/characterise`` from the netlists that ``signoff extract`` writes to ``build/extracted``. The device models, supply and temperature of each corner are read from ``signoff/udtally.limits.toml``, so the decks load the same model sections as those of ``signoff``. Each corner gives one Liberty library holding every row cell, and a JSON summary for the datasheet beside it. The committed copies are ``lib/udtally_tt.lib`` and ``lib/udtally_ss.lib``. The test row cw_unit_row4 is no library cell and is not characterised.
+The row cells cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias, tap_bias, fill_bias_1 and fill_bias_2 are characterised by ``udtally/characterise`` from the netlists that ``signoff extract`` writes to ``build/extracted``. The device models, supply and temperature of each corner are read from ``signoff/udtally.limits.toml``, so the decks load the same model sections as those of ``signoff``. Each corner gives one Liberty library holding every row cell, and a JSON summary for the datasheet beside it. The committed copies are ``lib/udtally_tt.lib`` and ``lib/udtally_ss.lib``. The test rows cw_unit_row4 and cw_unit_row4_wide are no library cells and are not characterised.
 
 T and the floating nodes N are held at 0.75·VDD (0.9 V at tt and 0.81 V at ss), the T bias of the macro, in every run that does not ramp them. The logic cells of the sign-off configuration must be given the same level, ``bias = {T = "0.75 * vdd"}``, so that ``signoff`` compares leakage at the same operating point. With T left open, its arcs check did not compare leakage in the states that the DC operating point loses.
 
 The arcs of the logic cells follow from the functions in the cell modules. For each input and output, every state of the other inputs in which the input toggles the output is simulated, and each table entry is that of the slowest of these side states. In a run, the input rises and then falls as a straight ramp, the other inputs are held at the side state, and every output carries the table's load.
 
-cw_unit and fn_reset have no function, and ``signoff`` judges them by their benches. Their Liberty cells give the area, the power pins, the direction of every signal pin, a capacitance for every signal pin and the leakage in each legal input state, with no timing and no function. They are marked ``dont_use`` and ``dont_touch`` because they are analog, and synthesis and resizing must never pick or change them. OpenSTA and Yosys read both libraries with no warning. An input X and an input X_B are taken as a complementary pair, which ramp in opposite directions together and are complementary in every legal state. The runs of these cells are given in the following table.
+cw_unit, fn_reset, t_bias, tap_bias and the two fillers have no function, and ``signoff`` judges the first four by their benches. Their Liberty cells give the area, the power pins, the direction of every signal pin, a capacitance for every signal pin and the leakage in each legal input state, with no timing and no function. They are marked ``dont_use`` and ``dont_touch`` because they are analog, and synthesis and resizing must never pick or change them. OpenSTA and Yosys read both libraries with no warning. An input X and an input X_B are taken as a complementary pair, which ramp in opposite directions together and are complementary in every legal state. The runs of these cells are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +37,14 @@ cw_unit and fn_reset have no function, and ``signoff`` judges them by their benc
    * - fn_reset
      - leakage
      - closed (R high, R_B low) and open (R low, R_B high), N and T at 0.75·VDD
+   * - t_bias, tap_bias, fill_bias_1, fill_bias_2
+     - T
+     - none, T is the only signal pin
+   * - t_bias, tap_bias, fill_bias_1, fill_bias_2
+     - leakage
+     - T held at 0.75·VDD
 
-N and T of fn_reset are ramped with the switch open. A closed switch would conduct to the other held pin, and the charge would then not be that of a capacitance.
+N and T of fn_reset are ramped with the switch open. A closed switch would conduct to the other held pin, and the charge would then not be that of a capacitance. The capacitance of T in tap_bias is taken over the whole ramp, where its MOS devices pass from depletion to inversion, so it reads below the 429 fF that the tap_bias_ac testbench gives at T = 0.75·VDD. The leakage of t_bias is the current of its divider.
 
 The quantities are defined in the following table.
 
