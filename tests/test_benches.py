@@ -160,19 +160,12 @@ def test_wide_row_ratio_error():
     assert figures["wide_ratio_error_pct"] == pytest.approx(100 * (13.7699 - mean) / mean, rel=1e-6)
 
 
-def test_missing_wide_tile_fails(tmp_path):
+@pytest.mark.parametrize("line", ["wide3_ff = 13.1471\n", "tile2_ff = 13.163\n"])
+def test_missing_tile_fails(tmp_path, line):
     folder = copy_case(tmp_path, "cw_unit_ac_run")
     log = folder / "run.log"
-    log.write_text(log.read_text().replace("wide3_ff = 13.1471\n", ""))
-    with pytest.raises(post.BenchError, match="wide3_ff"):
-        cw_unit_ac.figures(folder)
-
-
-def test_missing_tile_fails(tmp_path):
-    folder = copy_case(tmp_path, "cw_unit_ac_run")
-    log = folder / "run.log"
-    log.write_text(log.read_text().replace("tile2_ff = 13.163\n", ""))
-    with pytest.raises(post.BenchError, match="tile2_ff"):
+    log.write_text(log.read_text().replace(line, ""))
+    with pytest.raises(post.BenchError, match=line.split()[0]):
         cw_unit_ac.figures(folder)
 
 

@@ -74,6 +74,39 @@ def test_missing_bench_row_fails(tmp_path):
         bench_rows(RESET_SPECS, path)
 
 
+COLD_SPECS = {
+    "reset_on_resistance": {"name": "reset_on_resistance", "figure": "fn_reset_dc.ron_kohm", "max": 1.0},
+    "reset_on_resistance_cold": {"name": "reset_on_resistance_cold", "figure": "fn_reset_dc.ron_kohm", "max": 1.0,
+                                 "at": {"temp": [-40]}},
+}
+COLD_VALUES = {
+    ("reset_on_resistance", "tt"): (0.21, "kOhm", "layout"),
+    ("reset_on_resistance", "ss"): (0.39, "kOhm", "layout"),
+    ("reset_on_resistance_cold", "tt temp=-40"): (0.22, "kOhm", "layout"),
+    ("reset_on_resistance_cold", "ss temp=-40"): (0.61, "kOhm", "layout"),
+}
+
+
+def test_row_at_a_temperature_is_its_own_line():
+    warm, cold = datasheet.bench_rows(list(COLD_SPECS), COLD_VALUES, COLD_SPECS)
+    assert warm["values"] == {"tt": 0.21, "ss": 0.39}
+    assert cold["values"] == {"tt": 0.22, "ss": 0.61}
+
+
+def test_row_at_a_temperature_without_its_figure_fails():
+    values = {key: value for key, value in COLD_VALUES.items() if key[1] != "ss temp=-40"}
+    with pytest.raises(DatasheetError, match="reset_on_resistance_cold at ss temp=-40"):
+        datasheet.bench_rows(list(COLD_SPECS), values, COLD_SPECS)
+
+
+def test_conditions_of_a_row():
+    assert datasheet.conditions({"name": "a"}) == [""]
+    assert datasheet.conditions({"name": "a", "at": {"temp": [-40, 125], "vdd": 1.0}}) == [
+        "temp=-40 vdd=1.0", "temp=125 vdd=1.0"]
+    with pytest.raises(DatasheetError, match="not a table"):
+        datasheet.conditions({"name": "a", "at": [-40]})
+
+
 def test_unknown_spec_row_fails():
     with pytest.raises(DatasheetError, match="no spec row tile_gain"):
         bench_rows(["tile_gain"])

@@ -119,11 +119,12 @@ def test_missing_columns_fail():
         hand_check.read_values(CASES / "values_no_columns.csv")
 
 
-def test_missing_row_fails(tmp_path):
+@pytest.mark.parametrize("row", ["reset_on_resistance", "t_decoupling", "t_ratio_low", "t_source_resistance"])
+def test_missing_row_fails(tmp_path, row):
     values = write_run(tmp_path)
-    lines = [line for line in values.read_text().splitlines() if not line.startswith("reset_on_resistance,")]
+    lines = [line for line in values.read_text().splitlines() if not line.startswith(f"{row},tt")]
     values.write_text("\n".join(lines) + "\n")
-    with pytest.raises(hand_check.HandError, match="reset_on_resistance at tt"):
+    with pytest.raises(hand_check.HandError, match=f"no figure for {row} at tt"):
         hand_check.judge(hand_check.Measured(values))
 
 
@@ -145,14 +146,6 @@ def test_garbled_post_log_fails(tmp_path, text, message):
     log.write_text(text)
     with pytest.raises(hand_check.HandError, match=message):
         hand_check.read_post(log, "off_pa")
-
-
-def test_missing_decoupling_row_fails(tmp_path):
-    values = write_run(tmp_path)
-    lines = [line for line in values.read_text().splitlines() if not line.startswith("t_decoupling,")]
-    values.write_text("\n".join(lines) + "\n")
-    with pytest.raises(hand_check.HandError, match="t_decoupling at tt"):
-        hand_check.judge(hand_check.Measured(values))
 
 
 # ----------------------------------------------------------------------------
@@ -179,14 +172,6 @@ def test_divider_upside_down_or_twice_off_fails(tmp_path, row, ratio):
     lines, good = hand_check.judge(hand_check.Measured(write_run(tmp_path, **{row: ratio})))
     assert not good
     assert any(line.startswith(f"FAIL {row}") for line in lines)
-
-
-@pytest.mark.parametrize("row", ["t_ratio_low", "t_source_resistance"])
-def test_missing_divider_row_fails(tmp_path, row):
-    path = write_run(tmp_path)
-    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(f"{row},tt")))
-    with pytest.raises(hand_check.HandError, match=f"no figure for {row} at tt"):
-        hand_check.judge(hand_check.Measured(path))
 
 
 @pytest.mark.parametrize("row", ["t_ratio_low", "t_source_resistance"])

@@ -5,6 +5,7 @@
 import argparse
 import csv
 import importlib
+import itertools
 import json
 import math
 import shutil
@@ -193,28 +194,44 @@ def read_config(path, root=ROOT):
     return {spec["name"]: spec for spec in specs}, merged
 
 
+def conditions(spec):
+    """The settings that a row's at = {...} adds to each corner, as values.csv writes them."""
+    at = spec.get("at", {})
+    if not isinstance(at, dict):
+        raise DatasheetError(f"spec row {spec['name']}: at is {at!r}, not a table")
+    choices = [[f"{key}={value}" for value in (values if isinstance(values, list) else [values])]
+               for key, values in at.items()]
+    return [" ".join(chosen) for chosen in itertools.product(*choices)]
+
+
 def bench_rows(names, values, specs, corners=CORNERS):
-    """One row per bench figure, with its description, unit, limits and corner values."""
+    """One row per bench figure and condition, with its description, unit, limits and corner values."""
     rows = {}
     for name in names:
         if name not in specs:
             raise DatasheetError(f"no spec row {name} in the sign-off configuration")
         spec = specs[name]
-        row = rows.setdefault(spec["figure"], {"about": spec.get("about", spec["figure"]),
-                                               "unit": spec.get("unit", ""), "min": None, "max": None,
-                                               "values": {}, "netlists": set()})
-        for bound in ("min", "max"):
-            if bound in spec:
-                row[bound] = spec[bound]
-        for corner in corners:
-            if (name, corner) not in values:
-                raise DatasheetError(f"no bench figure for {name} at {corner} in values.csv; run make signoff")
-            value, _, netlist = values[(name, corner)]
-            known = row["values"].setdefault(corner, value)
-            if known != value:
-                raise DatasheetError(f"{name} at {corner} is {value}, but another row of {spec['figure']} is {known}")
-            row["netlists"].add(netlist)
+        for condition in conditions(spec):
+            row = rows.setdefault((spec["figure"], condition),
+                                  {"about": spec.get("about", spec["figure"]), "unit": spec.get("unit", ""),
+                                   "min": None, "max": None, "values": {}, "netlists": set()})
+            fill_row(row, name, spec, values, corners, condition)
     return list(rows.values())
+
+
+def fill_row(row, name, spec, values, corners, condition):
+    for bound in ("min", "max"):
+        if bound in spec:
+            row[bound] = spec[bound]
+    for corner in corners:
+        where = f"{corner} {condition}".strip()
+        if (name, where) not in values:
+            raise DatasheetError(f"no bench figure for {name} at {where} in values.csv; run make signoff")
+        value, _, netlist = values[(name, where)]
+        known = row["values"].setdefault(corner, value)
+        if known != value:
+            raise DatasheetError(f"{name} at {where} is {value}, but another row of {spec['figure']} is {known}")
+        row["netlists"].add(netlist)
 
 
 # ----------------------------------------------------------------------------
