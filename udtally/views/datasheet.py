@@ -504,7 +504,7 @@ def render(cell, module, description, size, figures_lines, used):
 
     lines += heading("4 Layout", "-")
     sites = round(width / template.SITE_WIDTH)
-    lines += paragraphs(f"The cell is {width:.2f} µm wide ({sites} sites) and {height:.2f} µm tall, "
+    lines += paragraphs(f"The cell is {width:.2f} µm wide ({sites} site{'' if sites == 1 else 's'}) and {height:.2f} µm tall, "
                         f"an area of {width * height:.2f} µm². Its layout is shown below.")
     lines += [f".. image:: {cell}.png", f"   :width: {PICTURE_WIDTH}px", f"   :alt: layout of {cell}", ""]
 
