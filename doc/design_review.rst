@@ -76,7 +76,7 @@ The findings are listed in the following table.
 2 Review of revision 3
 ----------------------
 
-Revision 3 states how the reset switch is measured and how its charge is cancelled, states the T network and the power-up hold, and adds the routed slice. One reviewer who had no part in it worked its cases in small ngspice decks with the kit's models. The findings are listed in the following table, with the run that covers each fix. Figures are from the extracted netlists in ``signoff run signoff/udtally.toml`` at commit 5b1c0b2.
+Revision 3 states how the reset switch is measured and how its charge is cancelled, states the T network and the power-up hold, and adds the routed slice. One reviewer who had no part in it worked its cases in small ngspice decks with the kit's models. The findings are listed in the following table, with the run that covers each fix. Figures are from the extracted netlists in ``signoff run signoff/udtally.toml`` at commit 9319faf.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ Revision 3 states how the reset switch is measured and how its charge is cancell
      - Six 54 µm switches step each 300 fF node by +107 mV at tt when RESET opens and put 29 fC each into T. A skew of 10 ps between two R_B edges leaves 14 mV between PHI and TH.
      - serious
      - The switch is kept near 24 µm, with half-size dummies on the node side and the T side driven by the opposite phase. One R_B driver feeds a balanced tree, and a tap_bias sits beside every fn_reset.
-     - fn_reset_dc opens the drawn 30 µm switch on a 300 fF node with 50 ps edges. The step is -0.13 mV at tt and +0.04 mV at ss with the dummies, held to ±2 mV by the project row reset_release_step. The same switch without dummies, as a schematic device in the deck, steps the node by 53 mV at tt and puts 17.7 fC into T, against 0.14 fC with them. The skew of the R_B tree and the release differential of every compared pair are pending in pop73_timing.
+     - fn_reset_dc opens the drawn 30 µm switch on a 300 fF node with 50 ps edges. The step is -0.13 mV at tt and +0.04 mV at ss with the dummies, held to ±2 mV by the project row reset_release_step. The same switch without dummies, as a schematic device in the deck, steps the node by 53 mV at tt and puts 17.7 fC into T, against 0.16 fC with them. The skew of the R_B tree and the release differential of every compared pair are pending in pop73_timing.
    * - R13
      - Both terminals at T - 0.2 V gave 3.1 kΩ for 18 µm at ss, -40 C, a state that the macro never reaches.
      - serious
