@@ -56,7 +56,7 @@ The findings are listed in the following table.
      - 2 kΩ on a 112 fF node is 0.22 ns, so a 4 τ lead takes 0.9 ns at ss.
      - moderate
      - The reset switch is held to 1 kΩ over T ± 0.2 V at every corner, and the lead is stated against a measured kick residual of at most 2 mV.
-     - fn_reset is a 30 µm PMOS with half-size dummies. With its T side held at 0.75·VDD less 0.05 V, fn_reset_dc gives at most 0.21 kΩ at tt and 0.39 kΩ at ss, and 0.61 kΩ at ss, -40 C, where a 300 fF node settles to 0.1 mV in 0.84 ns (signoff run at 5b1c0b2, below). The kick residual in pop73_timing is pending.
+     - fn_reset is a 30 µm PMOS with half-size dummies. With its T side held at 0.75·VDD less 0.05 V, fn_reset_dc gives at most 0.21 kΩ at tt and 0.39 kΩ at ss, and 0.61 kΩ at ss, -40 C, where a 300 fF node settles to 0.1 mV in 0.84 ns (``signoff run`` at commit 9319faf). The kick residual in pop73_timing is pending.
    * - R9
      - 5 µA at 1.2 V is 240 kΩ with a 45 kΩ source at 0.75 VDD. 18 to 54 fC per cycle from the tails with 0.5 pF on T put T 92 mV low at release.
      - moderate
