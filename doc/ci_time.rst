@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. Each stage of ``.ci/run`` has
 2 Times
 -------
 
-The following table gives the stage times of the run on 2026-12-20 at commit 2fd84d5, which builds cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1 and the test row cw_unit_row4, and characterises the five row cells at tt and ss. The Python packages were already present on the machine, so the install stage only checked them.
+The following table gives the stage times of the run on 2026-12-20 at commit 9319faf, which builds the nine row cells cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias, tap_bias, fill_bias_1 and fill_bias_2 and the test rows cw_unit_row4 and cw_unit_row4_wide, and characterises the nine row cells at tt and ss. The Python packages were already present on the machine, so the install stage only checked them. A ``signoff run`` of the same commit ran on four other cores of the machine at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -19,24 +19,26 @@ The following table gives the stage times of the run on 2026-12-20 at commit 2fd
      - Measured
    * - install
      - 6 min
-     - 3 s
+     - 4 s
    * - generate cells, route pop73
      - 6 min
-     - 1 s (no routed block yet)
+     - 2 s (no routed block yet)
    * - signoff extract and characterisation
      - 12 min
-     - 319 s (extract 3 s, characterisation 316 s)
+     - 224 s (extract 3 s, characterisation 221 s)
    * - pytest and own checks
      - 4 min
-     - 17 s
+     - 121 s (pin access 105 s, pytest 14 s)
    * - signoff run, faults included
      - 30 min
-     - 111 s
+     - 360 s
    * - whole run
      - 60 min
-     - 451 s
+     - 710 s
 
-The characterisation made 147 ngspice runs per corner on two jobs, and then the 44 runs of the setup and hold searches of sttl_sense_x1, 152 s at tt and 160 s at ss. The sense gate takes about two thirds of it: its 30 runs per corner hold E low for 5 ns on a netlist of 61 devices, and its searches run one step after another. Within ``signoff run``, DRC took 33 s, abutment 48 s, and arcs, logic and the benches 74 s, run side by side on the two cores. The four planted faults took 36 s, the logic fault of the sense gate among them.
+The characterisation reported 155 ngspice runs per corner on two jobs, 104 s at tt and 115 s at ss. The pin-access check spends most of its time on the Metal3 N strap of fn_reset, which OpenROAD tries at every crossing of the Metal2 and Metal4 tracks. Within ``signoff run``, DRC took 36 s, abutment 32 s, and logic, arcs and the benches 163 s, run side by side on the two cores. The four planted faults took 196 s.
+
+The run before the cells of the T network, at commit 2fd84d5, took 451 s: characterisation 316 s, pytest and own checks 17 s, and ``signoff run`` 111 s.
 
 Earlier measurements of the same kind, before the sense gate, are given in the following table.
 
