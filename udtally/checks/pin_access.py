@@ -26,7 +26,9 @@ TOP_LAYER    = "Metal5"
 HORIZONTAL = ("Metal1", "Metal3", "Metal5")
 VERTICAL   = ("Metal2", "Metal4")
 
-TIMEOUT = 300
+# A guard against a hung run only, which then fails: every row cell together
+# takes about 100 s on two cores, most of it on fn_reset's N strap.
+TIMEOUT = 1800
 DONE    = "pin_access: done"
 
 
