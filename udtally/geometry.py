@@ -336,11 +336,11 @@ def poly_gate(drawing, track, y0, y1, length, contact_y):
 def device_width(device):
     """Least cell width of whole sites that holds a device row with the Activ margin at both sides."""
     least = device + 2 * template.ACTIVE_MARGIN
-    return snap(math.ceil(least / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)
+    return template.whole_sites(least)
 
 
 def track_width(last_track):
     """Least cell width whose last diffusion track keeps the Activ margin to the side."""
     end = rule("Cnt.a") / 2 + rule("Cnt.c")
     least = template.vertical_track(last_track) + end + template.ACTIVE_MARGIN
-    return snap(math.ceil(least / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)
+    return template.whole_sites(least)

@@ -2,6 +2,8 @@
 # template.py   row template shared by every leaf cell
 # ============================================================================
 
+import math
+
 from udtally.rules import rule, snap
 
 # ----------------------------------------------------------------------------
@@ -68,6 +70,11 @@ def sites(width):
     if abs(count * SITE_WIDTH - width) > 1e-6:
         raise ValueError(f"cell width {width} um is not a multiple of the {SITE_WIDTH} um site")
     return count
+
+
+def whole_sites(least):
+    """Least width of whole sites that holds the given width."""
+    return snap(math.ceil(least / SITE_WIDTH - 1e-9) * SITE_WIDTH)
 
 
 def vertical_track(index):

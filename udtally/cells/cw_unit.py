@@ -2,11 +2,9 @@
 # cw_unit.py   unit weight tile, two MIM squares in parallel
 # ============================================================================
 
-import math
-
 from udtally import template
 from udtally.geometry import Drawing, mim
-from udtally.rules import rule, snap
+from udtally.rules import rule
 
 # The square is sized for a unit of about 12.5 fF (two squares of 6.3 fF).
 MIM_SIDE = 2.0
@@ -27,7 +25,7 @@ def edge_margin():
 
 def tile_width(squares, side):
     least = 2 * edge_margin() + squares * side + (squares - 1) * rule("MIM.b")
-    return snap(math.ceil(least / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)
+    return template.whole_sites(least)
 
 
 def draw_tile(name, squares, side=MIM_SIDE):

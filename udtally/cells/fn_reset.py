@@ -2,10 +2,8 @@
 # fn_reset.py   floating-node reset switch with charge-cancelling dummies
 # ============================================================================
 
-import math
-
 from udtally import template
-from udtally.geometry import Drawing, mos, mos_length
+from udtally.geometry import Drawing, device_width, mos, mos_length
 from udtally.rules import rule, snap
 
 # Near T = 0.75 VDD an NMOS has no gate drive left, so the switch is a PMOS.
@@ -50,8 +48,7 @@ def drop(drawing, gate, y):
 
 def build():
     islands = [mos_length(LENGTH, DUMMY_FINGERS), mos_length(LENGTH, FINGERS), mos_length(LENGTH, DUMMY_FINGERS)]
-    least = sum(islands) + 2 * ISLAND_GAP + 2 * template.ACTIVE_MARGIN
-    width = snap(math.ceil(least / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)
+    width = device_width(sum(islands) + 2 * ISLAND_GAP)
     drawing = Drawing("fn_reset", width)
     drawing.template()
 

@@ -2,8 +2,6 @@
 # t_bias.py   rppd divider that drives the T track
 # ============================================================================
 
-import math
-
 from udtally import template
 from udtally.geometry import Drawing
 from udtally.rules import rule, snap
@@ -52,7 +50,7 @@ def poly_length():
 
 def cell_width():
     least = poly_length() + 2 * (rule("Rppd.d") + SIDE_MARGIN)
-    return snap(math.ceil(least / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH)
+    return template.whole_sites(least)
 
 
 CELL_AREA_UM2 = round(cell_width() * template.HEIGHT, 2)
