@@ -94,11 +94,13 @@ sizing-check: deps
 # ----------------------------------------------------------------------------
 
 # The extracted sense gate is used when build/extracted holds it.
-# MC_FLAGS=--schematic runs the hand CDL instead.
-MC_FLAGS ?=
+# MC_FLAGS=--schematic runs the hand CDL instead. MC_FIRST_SEED=700001 draws
+# samples that the committed table never used; its table goes to build/mc.
+MC_FLAGS      ?=
+MC_FIRST_SEED ?= 1
 
 mc: deps
-	@$(STAGE) $(PYTHON) -m udtally.studies.sense_mc $(MC_FLAGS)
+	@$(STAGE) $(PYTHON) -m udtally.studies.sense_mc --first-seed $(MC_FIRST_SEED) $(MC_FLAGS)
 
 clean:
 	rm -rf build

@@ -94,6 +94,24 @@ def test_deck_runs_bracket_bisection_and_sweep():
     assert "alter vphi dc = 0.9 + (0.03) / 2" in deck
 
 
+def test_nominal_deck_has_no_mismatch():
+    deck = sense_bench.decision_deck(corners.corner("ss"), CDL, None)
+    assert deck.startswith("* sttl_sense_x1: offset and decisions of nominal devices\n")
+    assert "mos_ss_mismatch" not in deck and "cornerMOSlv.lib mos_ss\n" in deck
+
+
+@pytest.mark.parametrize("text", ["abc", "0", "-3", "1.5", ""])
+def test_garbled_first_seed_fails(text, capsys):
+    with pytest.raises(SystemExit) as stop:
+        sense_mc.main(["--first-seed", text, "--samples", "2"])
+    assert stop.value.code == 2
+    assert "first seed" in capsys.readouterr().err
+
+
+def test_first_seed_takes_a_whole_number():
+    assert sense_mc.first_seed("700001") == 700001
+
+
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(sense_mc.StudyError, match="no extracted netlist of sttl_sense_x1.*--schematic"):
         sense_mc.netlist_of(False, tmp_path)
@@ -336,7 +354,7 @@ def result_of(sigma):
     offsets = [-2.0, 1.0, 4.0]
     direct = sense_mc.direct_errors(samples_at(offsets))
     return {"mean": 1.0, "sigma": sigma, "hand": 3.2, "terms": [], "count": 3, "direct": direct,
-            "implied": sense_mc.implied_errors(offsets), "offsets": offsets}
+            "implied": sense_mc.implied_errors(offsets), "offsets": offsets, "nominal": 0.25}
 
 
 PROVENANCE = {"generator": "python3 -m udtally.studies.sense_mc --schematic", "commit": "abc1234",
@@ -356,5 +374,10 @@ def test_rate_table_names_its_run(tmp_path):
     lines = path.read_text().splitlines()
     assert "# generator: python3 -m udtally.studies.sense_mc --schematic" in lines
     assert "# commit: abc1234" in lines and "# samples: 3 per corner, seeds 1 to 3" in lines
-    assert "# ss: mean 1.000 mV, sigma_in 3.600 mV, hand figure 3.200 mV, limit 3.5 mV" in lines
+    assert "# ss: mean 1.000 mV, sigma_in 3.600 mV, hand figure 3.200 mV, limit 3.5 mV, nominal offset 0.250 mV" in lines
     assert lines[lines.index("corner,offset_mv,errors,samples,error_rate") + 1] == "tt,0,2,3,0.6667"
+
+
+def test_rate_table_names_a_later_first_seed(tmp_path):
+    path = sense_mc.write_rates(tmp_path / "rates.csv", {"tt": result_of(3.0)}, {**PROVENANCE, "first_seed": 700001})
+    assert "# samples: 3 per corner, seeds 700001 to 700003" in path.read_text().splitlines()

@@ -81,11 +81,15 @@ def probe(corner, differential, kind):
 
 
 def decision_deck(corner, netlist, seed, cell=CELL):
-    """One sample: the bracket ends, the bisection and the sweep of applied offsets, one process."""
+    """One sample: the bracket ends, the bisection and the sweep of applied offsets, one process.
+
+    A seed of None runs the nominal devices, for the systematic offset.
+    """
     vdd, common = corner.vdd, COMMON_SHARE * corner.vdd
     e_wave = f"pwl(0 {vdd:.6g} {E_FALL_NS:g}n {vdd:.6g} {E_FALL_NS + EDGE_NS:g}n 0)"
     e_b_wave = f"pwl(0 0 {E_B_RISE_NS:g}n 0 {E_B_RISE_NS + EDGE_NS:g}n {vdd:.6g})"
-    lines = [f"* {cell}: offset and decisions of mismatch sample {seed}",
+    title = "nominal devices" if seed is None else f"mismatch sample {seed}"
+    lines = [f"* {cell}: offset and decisions of {title}",
              header(corner, mismatch_seed=seed).rstrip(),
              f".include {Path(netlist).resolve()}",
              instance(netlist, cell),

@@ -22,6 +22,7 @@ from udtally.studies.sense_bench import (APPLIED_MV, BRACKET_MV, CELL, COMMON_SH
                                          read_decisions, sample_offset, sweep_outcomes)
 
 SAMPLES        = 200
+FIRST_SEED     = 1
 JOBS           = 2
 SIGMA_LIMIT_MV = 3.5            # decision budget, udtally architecture, section 3
 AGREEMENT_MV   = RESOLUTION_MV  # a direct run this close to a bisected offset may fall either way
@@ -68,6 +69,17 @@ def netlist_of(schematic, build, root=ROOT):
 def sample_runs(where, netlist, seeds, folder):
     return [Run(f"{CELL} at {where.name}, seed {seed}", Path(folder) / where.name / f"seed{seed:04d}",
                 decision_deck(where, netlist, seed), []) for seed in seeds]
+
+
+def nominal_run(where, netlist, folder):
+    """The gate without mismatch, for its systematic offset."""
+    return Run(f"{CELL} at {where.name}, nominal devices", Path(folder) / where.name / "nominal",
+               decision_deck(where, netlist, None), [])
+
+
+def read_nominal(run, where):
+    decisions = read_decisions(run.folder / "run.log", run.label)
+    return sample_offset(decisions, where.vdd, run.label)
 
 
 def execute_with_progress(runs, jobs, title):
@@ -166,6 +178,11 @@ def write_samples(samples, path):
     return path
 
 
+def seed_span(provenance):
+    first = provenance.get("first_seed", 1)
+    return f"seeds {first} to {first + provenance['samples'] - 1}"
+
+
 def write_rates(path, results, provenance):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -173,10 +190,11 @@ def write_rates(path, results, provenance):
              f"# generator: {provenance['generator']}",
              f"# commit: {provenance['commit']}",
              f"# netlist: {provenance['netlist']}",
-             f"# samples: {provenance['samples']} per corner, seeds 1 to {provenance['samples']}"]
+             f"# samples: {provenance['samples']} per corner, {seed_span(provenance)}"]
     for name, result in results.items():
         lines.append(f"# {name}: mean {result['mean']:.3f} mV, sigma_in {result['sigma']:.3f} mV, "
-                     f"hand figure {result['hand']:.3f} mV, limit {SIGMA_LIMIT_MV:g} mV")
+                     f"hand figure {result['hand']:.3f} mV, limit {SIGMA_LIMIT_MV:g} mV, "
+                     f"nominal offset {result['nominal']:.3f} mV")
     with path.open("w", newline="") as stream:
         stream.write("\n".join(lines) + "\n")
         writer = csv.writer(stream)
@@ -228,17 +246,17 @@ def plot(path, results, provenance):
 
 def report(results, provenance):
     print(f"\n{CELL}: {provenance['netlist']}, {provenance['samples']} samples per corner, "
-          f"seeds 1 to {provenance['samples']}, commit {provenance['commit']}")
+          f"{seed_span(provenance)}, commit {provenance['commit']}")
     print(f"PHI and TH about {COMMON_SHARE:g}·VDD, E_B rises at {E_B_RISE_NS:g} ns, E falls at {E_FALL_NS:g} ns, "
           f"{LOAD_FF:g} fF on Q and Q_B; offset bisected over ±{BRACKET_MV:g} mV in {STEPS} steps "
           f"to {RESOLUTION_MV:g} mV")
 
-    print("\nInput-referred offset")
-    print(f"  {'corner':<8}{'mean':>10}{'sigma_in':>11}{'hand':>9}{'limit':>8}")
+    print("\nInput-referred offset, nominal devices and mismatch samples")
+    print(f"  {'corner':<8}{'nominal':>10}{'mean':>10}{'sigma_in':>11}{'hand':>9}{'limit':>8}")
     for name, result in results.items():
         verdict = "MISS" if result["sigma"] > SIGMA_LIMIT_MV else "meets"
-        print(f"  {name:<8}{result['mean']:>7.3f} mV{result['sigma']:>8.3f} mV{result['hand']:>6.3f} mV"
-              f"{SIGMA_LIMIT_MV:>5g} mV  {verdict}")
+        print(f"  {name:<8}{result['nominal']:>7.3f} mV{result['mean']:>7.3f} mV{result['sigma']:>8.3f} mV"
+              f"{result['hand']:>6.3f} mV{SIGMA_LIMIT_MV:>5g} mV  {verdict}")
 
     for name, result in results.items():
         print(f"\nHand figure at {name}, threshold terms from the kit's mismatch parameters and a .op "
@@ -272,26 +290,28 @@ def study(options):
     corners = [corner(name) for name in names]
     spreads = mismatch.coefficients()
     found = mismatch.devices(ROOT / SCHEMATIC)
-    seeds = range(1, options.samples + 1)
+    seeds = range(options.first_seed, options.first_seed + options.samples)
     folder = Path(options.build) / "mc"
     schematic = spice_copy(ROOT / SCHEMATIC, folder)
     if options.schematic:
         netlist = schematic
     print(f"{CELL}: {described}, corners {', '.join(names)}, {options.samples} samples per corner, "
-          f"seeds 1 to {options.samples}, {options.jobs} jobs", flush=True)
+          f"seeds {seeds[0]} to {seeds[-1]}, {options.jobs} jobs", flush=True)
 
     started = time.monotonic()
     results, samples = {}, []
     for where in corners:
         gm = mismatch.transconductances(where, schematic, found, folder / "op" / where.name)
         hand, parts = mismatch.sigma_in(found, gm, spreads)
+        nominal = nominal_run(where, netlist, folder / "runs")
         runs = sample_runs(where, netlist, seeds, folder / "runs")
-        execute_with_progress(runs, options.jobs, where.name)
+        execute_with_progress([nominal, *runs], options.jobs, where.name)
         own = [read_sample(run, where, seed) for run, seed in zip(runs, seeds)]
         samples += own
         mean, sigma = spread(sample.offset_mv for sample in own)
         results[where.name] = {"mean": mean, "sigma": sigma, "hand": hand, "terms": parts, "count": len(own),
-                               "direct": direct_errors(own), "offsets": [sample.offset_mv for sample in own]}
+                               "direct": direct_errors(own), "offsets": [sample.offset_mv for sample in own],
+                               "nominal": read_nominal(nominal, where)}
     elapsed = time.monotonic() - started
     write_samples(samples, folder / "sense_mc.csv")
 
@@ -302,8 +322,10 @@ def study(options):
             raise StudyError(f"{name}: {error}") from None
 
     outputs = [Path(options.doc) / f"{CELL}_mc.csv", Path(options.doc) / f"{CELL}_mc.png"]
-    provenance = {"generator": GENERATOR + (" --schematic" if options.schematic else ""),
-                  "commit": run_commit(outputs=outputs), "netlist": described, "samples": options.samples,
+    flags = (" --schematic" if options.schematic else "") + \
+            (f" --first-seed {options.first_seed}" if options.first_seed != FIRST_SEED else "")
+    provenance = {"generator": GENERATOR + flags, "commit": run_commit(outputs=outputs), "netlist": described,
+                  "samples": options.samples, "first_seed": options.first_seed,
                   "kind": "hand CDL" if options.schematic else "extracted netlist"}
     report(results, provenance)
     write_rates(outputs[0], results, provenance)
@@ -312,15 +334,32 @@ def study(options):
     print(f"written: {folder / 'sense_mc.csv'}, {outputs[0]}, {outputs[1]}")
 
 
+def first_seed(text):
+    """A whole number from 1, as the kit's seed takes it."""
+    try:
+        value = int(text, 10)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"first seed {text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"first seed {value} is below 1")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description=f"Monte Carlo offset and error rate of {CELL}.")
     parser.add_argument("--schematic", action="store_true", help="simulate the hand CDL, not the extracted netlist")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help=f"samples per corner, seeds 1 to N (default {SAMPLES})")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help=f"samples per corner (default {SAMPLES})")
+    parser.add_argument("--first-seed", type=first_seed, default=FIRST_SEED,
+                        help=f"seed of the first sample (default {FIRST_SEED}); the table of another first seed "
+                             f"is written under the build folder unless --doc is given")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice processes at a time (default {JOBS})")
     parser.add_argument("--corner", action="append", help="corner of signoff/udtally.limits.toml (default: all)")
     parser.add_argument("--build", type=Path, default=Path("build"), help="folder of extracted/ and the runs")
-    parser.add_argument("--doc", type=Path, default=Path("doc/cells"), help="folder of the committed table and plot")
+    parser.add_argument("--doc", type=Path, default=None, help="folder of the table and plot (default doc/cells)")
     options = parser.parse_args(argv)
+    if options.doc is None:
+        options.doc = Path("doc/cells") if options.first_seed == FIRST_SEED else \
+            options.build / "mc" / f"from_seed{options.first_seed}"
     if options.jobs < 1:
         parser.error("--jobs must be 1 or more")
     if options.samples < 2:
