@@ -310,6 +310,25 @@ def test_missing_coefficient_file_fails(tmp_path):
         mismatch.coefficients(tmp_path / "none.lib")
 
 
+def test_shorted_dummies_of_the_gate_are_not_judged_by_their_gm():
+    found = mismatch.devices(ROOT / "cells/sttl_sense_x1.cdl")
+    values = {device.name: 1e-4 for device in found}
+    values["MDM1"] = -7.7e-15
+    assert mismatch.check_transconductances(values, found, "tt") is values
+
+
+@pytest.mark.parametrize("name", ["MI2", "MD1", "MM2"])
+def test_device_of_the_hand_figure_without_gm_fails(name):
+    found = mismatch.devices(ROOT / "cells/sttl_sense_x1.cdl")
+    values = {device.name: 1e-4 for device in found}
+    values[name] = -1e-9
+    with pytest.raises(mismatch.MismatchError, match=f"gm of {name} is"):
+        mismatch.check_transconductances(values, found, "tt")
+    del values[name]
+    with pytest.raises(mismatch.MismatchError, match=f"no gm of {name}"):
+        mismatch.check_transconductances(values, found, "tt")
+
+
 def test_sides_of_the_hand_cdl():
     phi, th = mismatch.sides(mismatch.devices(CDL))
     assert (phi.port, phi.input.name, phi.diode.name, phi.mirror.name) == ("PHI", "MI1", "MD1", "MM1")

@@ -181,9 +181,21 @@ def transconductances(corner, netlist, found, folder):
     deck, names = operating_point_deck(corner, netlist, found)
     run = execute(Run(f"{CELL} operating point at {corner.name}", Path(folder), deck, names))
     values = {device.name: run.values[f"gm_{device.name.lower()}"] for device in found}
-    for name, value in values.items():
-        if value <= 0:
-            raise MismatchError(f"{corner.name}: gm of {name} is {value:g} S, not positive")
+    return check_transconductances(values, found, corner.name)
+
+
+def check_transconductances(values, found, where):
+    """The gm of every device of the hand figure must be positive.
+
+    The end dummies of the input island have every terminal on S and no gm,
+    and they are in no term, so they are not judged.
+    """
+    for side in sides(found):
+        for device in (side.input, side.diode, side.mirror):
+            if device.name not in values:
+                raise MismatchError(f"{where}: no gm of {device.name}")
+            if values[device.name] <= 0:
+                raise MismatchError(f"{where}: gm of {device.name} is {values[device.name]:g} S, not positive")
     return values
 
 
