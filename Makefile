@@ -6,11 +6,13 @@ SHELL       := /bin/bash
 PYTHON      ?= python3
 SIGNOFF     ?= signoff
 ROW_CELLS    = cw_unit fn_reset sttl_engen sttl_join3 sttl_sense_x1 t_bias tap_bias fill_bias_1 fill_bias_2
-CELLS        = $(ROW_CELLS) cw_unit_row4 cw_unit_row4_wide
+CELLS        = $(ROW_CELLS) cw_unit_row4 cw_unit_row4_narrow
 LOGIC_CELLS  = sttl_engen sttl_join3 sttl_sense_x1
+MIM_CELLS    = cw_unit cw_unit_row4 cw_unit_row4_narrow
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all deps build extract characterise views check-template check-rules check-pins pytest signoff hand-check datasheets \
+.PHONY: all deps build extract characterise views check-template check-magic check-rules check-pins pytest signoff \
+        hand-check datasheets budget \
         sizing sizing-sweep sizing-check mc test clean
 
 all: build check-template signoff hand-check
@@ -47,6 +49,9 @@ views: build characterise
 check-template: build
 	@$(STAGE) $(PYTHON) -m udtally.checks.template_check $(ROW_CELLS:%=build/gds/%.gds)
 
+check-magic: build
+	@$(STAGE) $(PYTHON) -m udtally.checks.magic_drc $(MIM_CELLS:%=build/gds/%.gds)
+
 check-rules: deps
 	@$(STAGE) $(PYTHON) -m udtally.checks.rule_deck
 
@@ -62,7 +67,7 @@ signoff: build characterise
 hand-check: signoff
 	@$(STAGE) $(PYTHON) -m udtally.checks.hand_check
 
-test: build check-template check-rules check-pins pytest signoff hand-check
+test: build check-template check-magic check-rules check-pins pytest signoff hand-check
 
 # ----------------------------------------------------------------------------
 # Datasheets
@@ -101,6 +106,11 @@ MC_FIRST_SEED ?= 1
 
 mc: deps
 	@$(STAGE) $(PYTHON) -m udtally.studies.sense_mc --first-seed $(MC_FIRST_SEED) $(MC_FLAGS)
+
+# The decision budget reads the figures of the last signoff run of this
+# checkout, its characterisation and the committed Monte Carlo table.
+budget: deps
+	@$(STAGE) $(PYTHON) -m udtally.studies.budget
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import sys
 from post import BenchError, logged_figures, main
 
 TILES = [f"tile{index}_ff" for index in range(4)]
-WIDE = [f"wide{index}_ff" for index in range(4)]
+NARROW = [f"narrow{index}_ff" for index in range(4)]
 
 
 def ratio_error_pct(tiles):
@@ -18,11 +18,19 @@ def ratio_error_pct(tiles):
     return 100 * spread / mean
 
 
+def strip_ff(unit, total):
+    """Capacitance of the node strip to every net but its own plate."""
+    if unit <= 0 or total < unit:
+        raise BenchError(f"the node carries {total:g} fF in all, against {unit:g} fF to its plate")
+    return total - unit
+
+
 def figures(folder):
-    logged = logged_figures(folder, TILES + WIDE)
+    logged = logged_figures(folder, ["unit_ff", "node_total_ff"] + TILES + NARROW)
     return {
         "ratio_error_pct":      ratio_error_pct({name: logged[name] for name in TILES}),
-        "wide_ratio_error_pct": ratio_error_pct({name: logged[name] for name in WIDE}),
+        "narrow_ratio_error_pct": ratio_error_pct({name: logged[name] for name in NARROW}),
+        "strip_ff":             strip_ff(logged["unit_ff"], logged["node_total_ff"]),
     }
 
 

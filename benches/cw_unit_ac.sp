@@ -13,6 +13,12 @@ vnode node t dc 0
 xtile plate node t vdd 0 cw_unit
 
 * ---------------------------------------------------------------------------
+* one tile: node driven, plate held at 0, for all that the node strip carries
+* ---------------------------------------------------------------------------
+vstrip strip t dc 0 ac 1
+xstrip 0 strip t vdd 0 cw_unit
+
+* ---------------------------------------------------------------------------
 * row of four: one copy for each driven plate, the other plates held at 0
 * ---------------------------------------------------------------------------
 vdrive drive 0 dc 0 ac 1
@@ -32,16 +38,18 @@ vw0 w0 t dc 0
 vw1 w1 t dc 0
 vw2 w2 t dc 0
 vw3 w3 t dc 0
-xwide0 drive 0 0 0 w0 t vdd 0 cw_unit_row4_wide
-xwide1 0 drive 0 0 w1 t vdd 0 cw_unit_row4_wide
-xwide2 0 0 drive 0 w2 t vdd 0 cw_unit_row4_wide
-xwide3 0 0 0 drive w3 t vdd 0 cw_unit_row4_wide
+xnarrow0 drive 0 0 0 w0 t vdd 0 cw_unit_row4_narrow
+xnarrow1 0 drive 0 0 w1 t vdd 0 cw_unit_row4_narrow
+xnarrow2 0 0 drive 0 w2 t vdd 0 cw_unit_row4_narrow
+xnarrow3 0 0 0 drive w3 t vdd 0 cw_unit_row4_narrow
 
 .control
 let frequency = 1e6
 ac lin 1 $&frequency $&frequency
 let scale = 1e15 / (2 * pi * frequency)
 let unit_ff = imag(i(vnode)) * scale
+let node_total_ff = -imag(i(vstrip)) * scale
+echo "node_total_ff = $&node_total_ff"
 let tile0_ff = imag(i(vn0)) * scale
 let tile1_ff = imag(i(vn1)) * scale
 let tile2_ff = imag(i(vn2)) * scale
@@ -51,13 +59,13 @@ echo "tile0_ff = $&tile0_ff"
 echo "tile1_ff = $&tile1_ff"
 echo "tile2_ff = $&tile2_ff"
 echo "tile3_ff = $&tile3_ff"
-let wide0_ff = imag(i(vw0)) * scale
-let wide1_ff = imag(i(vw1)) * scale
-let wide2_ff = imag(i(vw2)) * scale
-let wide3_ff = imag(i(vw3)) * scale
-echo "wide0_ff = $&wide0_ff"
-echo "wide1_ff = $&wide1_ff"
-echo "wide2_ff = $&wide2_ff"
-echo "wide3_ff = $&wide3_ff"
+let narrow0_ff = imag(i(vw0)) * scale
+let narrow1_ff = imag(i(vw1)) * scale
+let narrow2_ff = imag(i(vw2)) * scale
+let narrow3_ff = imag(i(vw3)) * scale
+echo "narrow0_ff = $&narrow0_ff"
+echo "narrow1_ff = $&narrow1_ff"
+echo "narrow2_ff = $&narrow2_ff"
+echo "narrow3_ff = $&narrow3_ff"
 .endc
 .end

@@ -3,7 +3,7 @@
 .param t_ratio = 0.75
 .param t_dip   = 0.05
 .param swing   = 0.2
-.param cnode   = 300f
+.param cnode   = 420f
 .param edge    = 50p
 
 vdd vdd 0 {vdd}
@@ -49,7 +49,7 @@ xbare nb tb ropen_b vdd fn_reset_bare
 * The switch alone, as drawn in fn_reset but without its dummies, for the
 * step that the dummies cancel.
 .subckt fn_reset_bare n t r_b vdd
-xmp0 n r_b t vdd sg13_lv_pmos w=30u l=0.13u ng=20 m=1
+xmp0 n r_b t vdd sg13_lv_pmos w=36u l=0.13u ng=24 m=1
 .ends
 
 * ---------------------------------------------------------------------------

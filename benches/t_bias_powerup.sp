@@ -1,7 +1,7 @@
 * t_bias_powerup   T at power-up, loaded with its decoupling and six reset nodes
 
 .param ramp  = 100n
-.param cnode = 300f
+.param cnode = 420f
 
 * VDD ramps while E is held high, so every reset switch is closed; VDD is
 * valid once it reaches 99 %
@@ -16,7 +16,8 @@ xtap4 t vdd 0 tap_bias
 xtap5 t vdd 0 tap_bias
 xtap6 t vdd 0 tap_bias
 
-* six floating nodes of the design capacitance on T
+* six floating nodes of the closure's largest capacitance on T, the switch's own
+* excluded
 xreset1 n1 t vdd 0 vdd 0 fn_reset
 xreset2 n2 t vdd 0 vdd 0 fn_reset
 xreset3 n3 t vdd 0 vdd 0 fn_reset
@@ -32,13 +33,13 @@ cn6 n6 0 {cnode}
 
 .control
 * the power-up hold of the architecture, section 1
-let hold = 1u
+let hold = 3u
 
-tran 1n 4u 0 2n
+tran 1n 6u 0 2n
 let valid = 0.99 * v(vdd)[length(v(vdd)) - 1]
 meas tran ramp_end when v(vdd) = $&valid rise = 1
-meas tran t_final find v(t) at = 4u
-meas tran n_final find v(n6) at = 4u
+meas tran t_final find v(t) at = 6u
+meas tran n_final find v(n6) at = 6u
 let t_error = abs(v(t) - t_final)
 let n_error = abs(v(n6) - t_final)
 meas tran t_settled when t_error = 1m fall = last

@@ -4,7 +4,7 @@ Characterisation
 1 Method
 --------
 
-The row cells cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias, tap_bias, fill_bias_1 and fill_bias_2 are characterised by ``udtally/characterise`` from the netlists that ``signoff extract`` writes to ``build/extracted``. The device models, supply and temperature of each corner are read from ``signoff/udtally.limits.toml``, so the decks load the same model sections as those of ``signoff``. Each corner gives one Liberty library holding every row cell, and a JSON summary for the datasheet beside it. The committed copies are ``lib/udtally_tt.lib`` and ``lib/udtally_ss.lib``. The test rows cw_unit_row4 and cw_unit_row4_wide are no library cells and are not characterised.
+The row cells cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias, tap_bias, fill_bias_1 and fill_bias_2 are characterised by ``udtally/characterise`` from the netlists that ``signoff extract`` writes to ``build/extracted``. The device models, supply and temperature of each corner are read from ``signoff/udtally.limits.toml``, so the decks load the same model sections as those of ``signoff``. Each corner gives one Liberty library holding every row cell, and a JSON summary for the datasheet beside it. The committed copies are ``lib/udtally_tt.lib`` and ``lib/udtally_ss.lib``. The test rows cw_unit_row4 and cw_unit_row4_narrow are no library cells and are not characterised.
 
 T and the floating nodes N are held at 0.75·VDD (0.9 V at tt and 0.81 V at ss), the T bias of the macro, in every run that does not ramp them. The logic cells of the sign-off configuration must be given the same level, ``bias = {T = "0.75 * vdd"}``, so that ``signoff`` compares leakage at the same operating point. With T left open, its arcs check did not compare leakage in the states that the DC operating point loses.
 

@@ -146,21 +146,32 @@ def test_tile_ratio_error_in_both_orders(tmp_path, position):
     folder = copy_case(tmp_path, "cw_unit_ac_run")
     values = [13.15] * 4
     values[position] = 13.30
-    lines = [f"tile{index}_ff = {value}\n" for index, value in enumerate(values)]
-    lines += [f"wide{index}_ff = 13.15\n" for index in range(4)]
+    lines = ["unit_ff = 13.15\n", "node_total_ff = 13.77\n"]
+    lines += [f"tile{index}_ff = {value}\n" for index, value in enumerate(values)]
+    lines += [f"narrow{index}_ff = 13.15\n" for index in range(4)]
     (folder / "run.log").write_text("".join(lines))
     mean = sum(values) / 4
     assert cw_unit_ac.figures(folder)["ratio_error_pct"] == pytest.approx(100 * (13.30 - mean) / mean)
 
 
-def test_wide_row_ratio_error():
-    tiles = [13.7699, 13.1633, 13.1634, 13.1471]
+def test_narrow_row_ratio_error():
+    tiles = [12.6301, 13.1633, 13.1634, 13.1471]
     mean = sum(tiles) / 4
     figures = cw_unit_ac.figures(CASES / "cw_unit_ac_run")
-    assert figures["wide_ratio_error_pct"] == pytest.approx(100 * (13.7699 - mean) / mean, rel=1e-6)
+    assert figures["narrow_ratio_error_pct"] == pytest.approx(100 * (mean - 12.6301) / mean, rel=1e-6)
 
 
-@pytest.mark.parametrize("line", ["wide3_ff = 13.1471\n", "tile2_ff = 13.163\n"])
+def test_strip_capacitance_of_the_node():
+    assert cw_unit_ac.figures(CASES / "cw_unit_ac_run")["strip_ff"] == pytest.approx(13.7517 - 13.1308)
+
+
+@pytest.mark.parametrize("unit, total", [(13.2, 13.1999), (0.0, 0.5)])
+def test_strip_below_the_unit_fails(unit, total):
+    with pytest.raises(post.BenchError, match="in all"):
+        cw_unit_ac.strip_ff(unit, total)
+
+
+@pytest.mark.parametrize("line", ["narrow3_ff = 13.1471\n", "tile2_ff = 13.163\n", "node_total_ff = 13.7517\n"])
 def test_missing_tile_fails(tmp_path, line):
     folder = copy_case(tmp_path, "cw_unit_ac_run")
     log = folder / "run.log"

@@ -4,18 +4,33 @@
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from udtally.checks import hand_check
 
 OFF_PA = 3000.0
 NODE_FF = 50.0
 SOURCE_KOHM = 50.0
 DECAP_FF = 400.0
+TILE = ROOT / "tests/fixtures/hand_check/cw_unit.spice"
+
+
+@pytest.fixture(autouse=True)
+def decks_and_tile(tmp_path, monkeypatch):
+    """Bench decks with a 300 fF node, the extracted tile and a Liberty summary of the cases."""
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    for name in ("RESET_DECK", "POWERUP_DECK"):
+        deck = decks / f"{name.lower()}.sp"
+        deck.write_text("* deck\n.param cnode = 300f\n")
+        monkeypatch.setattr(hand_check, name, deck)
+    monkeypatch.setattr(hand_check, "EXTRACTED_TILE", TILE)
+    monkeypatch.setattr(hand_check, "SUMMARY_TT", CASES / "hand_check/udtally_tt.json")
+    monkeypatch.setattr(hand_check, "BUDGET_TABLE", tmp_path / "budget.csv")
 
 
 def write_run(folder, **ratios):
-    """values.csv and post logs in which every checked figure is its hand value times a ratio."""
-    logs = {("fn_reset_dc", "ss"): {"off_pa": OFF_PA, "node_ff": NODE_FF}}
+    """values.csv, post logs and budget table in which every checked figure is its hand value times a ratio."""
+    logs = {("fn_reset_dc", "ss"): {"off_pa": OFF_PA, "node_ff": NODE_FF}, ("fn_reset_dc", "tt"): {"node_ff": NODE_FF}}
     rows = {("t_source_resistance", "ss"): SOURCE_KOHM, ("t_decoupling", "ss"): DECAP_FF}
 
     def measured(name, corner):
@@ -25,9 +40,12 @@ def write_run(folder, **ratios):
         return logs[(bench, corner)][figure]
 
     lines = ["row,where,value,unit,netlist"]
+    budget = ["# budget", "quantity,value,unit,source"]
     for name, check in hand_check.CHECKS.items():
         value = check.hand(measured) * ratios.get(name, (check.least + check.most) / 2)
-        if "." in name:
+        if name.startswith("budget:"):
+            budget.append(f"{name.split(':', 1)[1]},{value:.6g},mV,case")
+        elif "." in name:
             bench, figure = name.split(".")
             logs.setdefault((bench, check.corner), {})[figure] = value
         else:
@@ -36,6 +54,7 @@ def write_run(folder, **ratios):
             lines.append(f"{name},{other},{rows.get((name, other), value * 9):.6g},x,layout")
     values = folder / "values.csv"
     values.write_text("\n".join(lines) + "\n")
+    hand_check.BUDGET_TABLE.write_text("\n".join(budget) + "\n")
     for (bench, corner), figures in logs.items():
         log = folder / bench / corner / "post.log"
         log.parent.mkdir(parents=True, exist_ok=True)
@@ -44,22 +63,22 @@ def write_run(folder, **ratios):
 
 
 def test_hand_unit_capacitance():
-    assert hand_check.unit_ff() == pytest.approx(12.64)
+    assert hand_check.unit_ff() == pytest.approx(18.048)
 
 
-def test_hand_wide_ratio_error():
-    # 2 * (1.5 * 2.05^2 + 0.04 * 8.2) = 13.2635 fF against 12.64 fF, mean 12.7959 fF
-    assert hand_check.wide_ratio_error_pct() == pytest.approx(100 * 0.75 * 0.6235 / 12.7959, rel=1e-4)
+def test_hand_narrow_ratio_error():
+    # 2 * (1.5 * 2.35^2 + 0.04 * 9.4) = 17.3195 fF against 18.048 fF, mean 17.8659 fF
+    assert hand_check.narrow_ratio_error_pct() == pytest.approx(100 * 0.75 * 0.7285 / 17.8659, rel=1e-4)
 
 
 def test_hand_on_resistance():
-    # 1 / (2 * 215e-6 / 0.73^2 * 30 * (0.85 - 0.47 - 0.1))
-    assert hand_check.on_resistance_kohm() == pytest.approx(0.14755, rel=1e-3)
+    # 1 / (2 * 215e-6 / 0.73^2 * 36 * (0.85 - 0.47 - 0.1))
+    assert hand_check.on_resistance_kohm() == pytest.approx(0.12296, rel=1e-3)
 
 
 def test_hand_release_step():
-    # 17.52 fF/um2 * 30 um * (0.13 um * 0.38 V / 2 + 0.025254 um * 0.82 V) / 300 fF
-    assert hand_check.release_step_mv() == pytest.approx(79.6, rel=2e-3)
+    # 17.52 fF/um2 * 36 um * (0.13 um * 0.38 V / 2 + 0.025254 um * 0.82 V) / 300 fF
+    assert hand_check.release_step_mv() == pytest.approx(95.5, rel=2e-3)
 
 
 def test_hand_droop():
@@ -73,6 +92,66 @@ def test_hand_powerup():
     figures = {"t_source_resistance": SOURCE_KOHM, "t_decoupling": DECAP_FF, "fn_reset_dc.node_ff": NODE_FF}
     expected = 50e3 * 4.5e-12 * 1e6 * 6.6970
     assert hand_check.powerup_us(lambda name, corner: figures[name]) == pytest.approx(expected, rel=1e-4)
+
+
+def test_hand_budget_unit():
+    # 12.64 fF of MIM and 0.4908 fF of wiring, 0.6209 fF of strip to the other nets, in a
+    # node of 11 tiles, 5 inputs of 37.7 fF, 50 fF of switch and 20 fF of wiring
+    unit = 12.64 + 0.49076
+    node = 11 * (unit + 0.62094) + 5 * 37.7 + 50 + 20
+    figures = {"fn_reset_dc.node_ff": NODE_FF}
+    assert hand_check.budget_unit_mv(lambda name, corner: figures[name]) == pytest.approx(1200 * unit / node, rel=1e-4)
+
+
+def test_tile_capacitances_of_the_extracted_tile():
+    unit, strip = hand_check.tile_capacitances(TILE)
+    assert unit == pytest.approx(12.64 + 0.49076) and strip == pytest.approx(0.0018 + 0.0431 + 0.57603)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X0 N P cap_cmim l=2u w=2u", "X0 N P cap_cmim l=2u", "without a readable w and l"),
+    ("X0 N P cap_cmim l=2u w=2u", "X0 N VSS cap_cmim l=2u w=2u", "a cap_cmim between N and VSS"),
+    ("Cw0 N P 4.9076e-16", "Cw0 N P 4.9x", "capacitor value"),
+])
+def test_garbled_extracted_tile_fails(tmp_path, old, new, message):
+    path = tmp_path / "cw_unit.spice"
+    path.write_text(TILE.read_text().replace(old, new))
+    with pytest.raises(hand_check.HandError, match=message):
+        hand_check.tile_capacitances(path)
+
+
+def test_tile_without_mim_fails(tmp_path):
+    path = tmp_path / "cw_unit.spice"
+    path.write_text("".join(line + "\n" for line in TILE.read_text().splitlines() if "cap_cmim" not in line))
+    with pytest.raises(hand_check.HandError, match="no cap_cmim"):
+        hand_check.tile_capacitances(path)
+    with pytest.raises(hand_check.HandError, match="no extracted tile"):
+        hand_check.tile_capacitances(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 rows"),
+    ("unit u at tt,49.1,mV,x\nunit u at tt,49.1,mV,x\n", "2 rows"),
+    ("unit u at tt,4x,mV,x\n", "reads"),
+])
+def test_garbled_budget_table_fails(tmp_path, text, message):
+    path = tmp_path / "budget.csv"
+    path.write_text("# budget\nquantity,value,unit,source\n" + text)
+    with pytest.raises(hand_check.HandError, match=message):
+        hand_check.budget_row(path, "unit u at tt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* deck\n", "0 lines"),
+    ("* deck\n.param cnode = 300f\n.param cnode = 400f\n", "2 lines"),
+    ("* deck\n.param cnode = 3x0f\n", "no number"),
+    ("* deck\n.param cnode = 0f\n", "no capacitance"),
+])
+def test_garbled_deck_node_fails(tmp_path, text, message):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(hand_check.HandError, match=message):
+        hand_check.deck_node_ff(deck)
 
 
 def test_hand_decoupling():

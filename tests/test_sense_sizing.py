@@ -239,8 +239,35 @@ def test_table_names_its_generator_commit_and_netlist(tmp_path):
     lines = path.read_text().splitlines()
     assert "benches/sense_sizing_report.py" in lines[0]
     assert lines[1] == "# commit abc1234, schematic netlist cells/sttl_sense_x1.cdl"
+    assert lines[3].startswith("# window edges at tt: 22 mV with PHI above TH decides in ")
     read = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     assert len(read) == 100 and read[-1]["margin_mv"] == table[-1]["margin_mv"]
+
+
+def window_table(values):
+    """tt rows of 22 mV at the given common modes, with a th row and an ss row beside them."""
+    table = [{"corner": "tt", "higher": "phi", "difference_mv": 22, "common_mode_mv": mode, "decision_ps": f"{value}"}
+             for mode, value in values]
+    table.append({"corner": "tt", "higher": "th", "difference_mv": 22, "common_mode_mv": 600, "decision_ps": "999"})
+    table.append({"corner": "ss", "higher": "phi", "difference_mv": 22, "common_mode_mv": 600, "decision_ps": "998"})
+    return table
+
+
+@pytest.mark.parametrize("order", [[(600, 613.75), (1050, 545.53)], [(1050, 545.53), (600, 613.75)]])
+def test_decision_at_the_window_edges_in_both_orders(order):
+    table = window_table([*order, (800, 420.26)])
+    assert sense_sizing_report.window_edges(table) == {600: 613.75, 1050: 545.53}
+    assert sense_sizing_report.window_line(table) == \
+        "window edges at tt: 22 mV with PHI above TH decides in 613.8 ps at 600 mV, 545.5 ps at 1050 mV"
+
+
+@pytest.mark.parametrize("values, message", [
+    ([(600, 613.75)], "no decision of phi22 at 1050 mV"),
+    ([(600, 613.75), (1050, 545.53), (600, 600.0)], "two rows of phi22 at 600 mV"),
+])
+def test_window_edge_missing_or_twice_fails(values, message):
+    with pytest.raises(sense_sizing_report.ReportError, match=message):
+        sense_sizing_report.window_edges(window_table(values))
 
 
 # ----------------------------------------------------------------------------

@@ -23,7 +23,7 @@ def test_unit_tile_lef(tmp_path):
     path = tmp_path / "cw_unit.gds"
     cw_unit.build().write(path)
     text = write_lef(path, "cw_unit", cw_unit.PINS, tmp_path / "cw_unit.lef")
-    assert "SIZE 6.24 BY 5.04 ;" in text
+    assert "SIZE 7.2 BY 5.04 ;" in text
     assert f"SITE {template.SITE_NAME} ;" in text
     for pin in cw_unit.PINS:
         assert f"  PIN {pin}\n" in text

@@ -6,23 +6,23 @@ import argparse
 import sys
 from pathlib import Path
 
-from udtally.cells import (cw_unit, cw_unit_row4, cw_unit_row4_wide, fill_bias_1, fill_bias_2, fn_reset, sttl_engen,
+from udtally.cells import (cw_unit, cw_unit_row4, cw_unit_row4_narrow, fill_bias_1, fill_bias_2, fn_reset, sttl_engen,
                            sttl_join3, sttl_sense_x1, t_bias, tap_bias)
 from udtally.views.lef import LefError, site_lef, write_lef
 
 # cell name: (generator module, row cell)
 CELLS = {
-    "cw_unit":           (cw_unit,           True),
-    "fn_reset":          (fn_reset,          True),
-    "sttl_engen":        (sttl_engen,        True),
-    "sttl_join3":        (sttl_join3,        True),
-    "sttl_sense_x1":     (sttl_sense_x1,     True),
-    "t_bias":            (t_bias,            True),
-    "tap_bias":          (tap_bias,          True),
-    "fill_bias_1":       (fill_bias_1,       True),
-    "fill_bias_2":       (fill_bias_2,       True),
-    "cw_unit_row4":      (cw_unit_row4,      False),
-    "cw_unit_row4_wide": (cw_unit_row4_wide, False),
+    "cw_unit":             (cw_unit,              True),
+    "fn_reset":            (fn_reset,             True),
+    "sttl_engen":          (sttl_engen,           True),
+    "sttl_join3":          (sttl_join3,           True),
+    "sttl_sense_x1":       (sttl_sense_x1,        True),
+    "t_bias":              (t_bias,               True),
+    "tap_bias":            (tap_bias,             True),
+    "fill_bias_1":         (fill_bias_1,          True),
+    "fill_bias_2":         (fill_bias_2,          True),
+    "cw_unit_row4":        (cw_unit_row4,         False),
+    "cw_unit_row4_narrow": (cw_unit_row4_narrow,  False),
 }
 
 

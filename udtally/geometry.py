@@ -53,6 +53,26 @@ def centred_cuts(low, high, size, space):
     return [snap(start + index * (size + space)) for index in range(count)]
 
 
+def edge_cuts(low, high, size, space, reach):
+    """Lower edges of cuts from low to high with the outer cuts on the ends and gaps from space to reach.
+
+    Returns None where no such array fits the span.
+    """
+    span = snap(high - low)
+    count = max(1, math.ceil((span - size) / (size + reach) - 1e-9) + 1)
+    if count == 1:
+        return [snap(low)] if abs(span - size) < 1e-9 else None
+    steps = round((span - count * size) / rule("grid"))
+    base, extra = divmod(steps, count - 1)
+    gaps = [(base + (1 if index < extra else 0)) * rule("grid") for index in range(count - 1)]
+    if min(gaps) < space - 1e-9 or max(gaps) > reach + 1e-9:
+        return None
+    edges = [snap(low)]
+    for gap in gaps:
+        edges.append(snap(edges[-1] + size + gap))
+    return edges
+
+
 @dataclass
 class Box:
     x0: float
@@ -268,6 +288,19 @@ def mos(drawing, x, y, finger_width, length, fingers, gate_below=True):
     return Mos(columns, bottom, top, gate, active)
 
 
+# Magic reads Vmim as its MIM contact, the cuts grown by 0.42 um and shrunk by
+# 0.06 um. Outer cuts on MIM.d and gaps of at most 0.84 um make that contact
+# cover the whole MIM, so that Magic's full DRC finds no bare MIM for its
+# MIM.e and MIM.i checks.
+VMIM_REACH = 0.84
+
+
+def vmim_rows(side):
+    """Lower edges of the Vmim cuts across a MIM side, from its edge, or None where no array reaches MIM.d."""
+    inset = rule("MIM.d")
+    return edge_cuts(inset, side - inset, rule("TV1.a"), rule("TV1.b"), VMIM_REACH)
+
+
 def mim(drawing, x, y, side):
     """A square MIM with its Metal5 plate and the Vmim cuts under TopMetal1.
 
@@ -275,11 +308,15 @@ def mim(drawing, x, y, side):
     """
     if side < rule("MIM.a") or side * side < rule("MIM.f"):
         raise ValueError(f"{drawing.name}: MIM side {side} um is below the kit minimum")
+    rows = vmim_rows(side)
+    if rows is None:
+        raise ValueError(f"{drawing.name}: no Vmim array reaches MIM.d on every edge of a {side} um MIM")
     square = drawing.rect("MIM", x, y, x + side, y + side)
     enclosure = rule("MIM.c")
     drawing.rect("Metal5", x - enclosure, y - enclosure, x + side + enclosure, y + side + enclosure)
-    inset = rule("MIM.d")
-    cuts = drawing.cuts("Vmim", x + inset, y + inset, x + side - inset, y + side - inset)
+    size = rule("TV1.a")
+    cuts = [drawing.rect("Vmim", snap(x + column), snap(y + row), snap(x + column + size), snap(y + row + size))
+            for row in rows for column in rows]
     cover = rule("TV1.d")
     top = Box(cuts[0].x0 - cover, cuts[0].y0 - cover, cuts[-1].x1 + cover, cuts[-1].y1 + cover)
     return square, top

@@ -3,11 +3,12 @@
 # ============================================================================
 
 from udtally import template
-from udtally.geometry import Drawing, mim
-from udtally.rules import rule
+from udtally.geometry import Drawing, mim, vmim_rows
+from udtally.rules import rule, snap
 
-# The square is sized for a unit of about 12.5 fF (two squares of 6.3 fF).
-MIM_SIDE = 2.0
+# The square is the least that closes the decision budget with the chosen
+# reset switch (python3 -m udtally.studies.budget).
+MIM_SIDE = 2.4
 
 PINS = {
     "P":   ("INPUT", "SIGNAL"),
@@ -21,6 +22,29 @@ PINS = {
 def edge_margin():
     """MIM to cell side, so that the Metal5 plates of abutted tiles keep Mn.e."""
     return rule("MIM.c") + rule("Mn.e") / 2
+
+
+def strip_height(side):
+    """TopMetal1 strip over the squares, with TV1.d over the outer Vmim cuts.
+
+    A strip narrower than the MIM leaves notches under TM1.b in Magic's
+    reading of the Vmim contact, and the strips of two rows that share a rail
+    must keep TM1.b between them.
+    """
+    height = snap(max(rule("TM1.a"), side + 2 * (rule("TV1.d") - rule("MIM.d"))))
+    limit = snap(template.HEIGHT - rule("TM1.b"))
+    if height > limit + 1e-9:
+        raise ValueError(f"a strip over {side} um squares is {height} um tall, above the {limit} um that TM1.b leaves")
+    return height
+
+
+def drawable(side):
+    """Whether a tile of this side can be drawn: Vmim on MIM.d at every edge and a strip within TM1.b."""
+    try:
+        strip_height(side)
+    except ValueError:
+        return False
+    return side >= rule("MIM.a") and vmim_rows(side) is not None
 
 
 def tile_width(squares, side):
@@ -43,7 +67,7 @@ def draw_tile(name, squares, side=MIM_SIDE):
         mim(drawing, left + index * (side + gap), bottom, side)
 
     # top plate strip, pin N across the full width
-    half = rule("TM1.a") / 2
+    half = strip_height(side) / 2
     drawing.pin("TopMetal1", "N", 0, template.T_TRACK_Y - half, width, template.T_TRACK_Y + half)
 
     # bottom plate down to a Metal4 pin on the middle vertical track

@@ -38,7 +38,7 @@ def draw_row(name, tiles):
         drawing.pin("Metal4", f"P{index}", x - stripe, template.T_TRACK_Y - plate,
                     x + stripe, template.T_TRACK_Y + plate)
     width = drawing.width
-    half = rule("TM1.a") / 2
+    half = cw_unit.strip_height(cw_unit.MIM_SIDE) / 2
     drawing.pin("TopMetal1", "N", 0, template.T_TRACK_Y - half, width, template.T_TRACK_Y + half)
     half = template.T_TRACK_WIDTH / 2
     drawing.pin(template.T_TRACK_LAYER, "T", 0, template.T_TRACK_Y - half, width, template.T_TRACK_Y + half)

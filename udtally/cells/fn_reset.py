@@ -7,11 +7,12 @@ from udtally.geometry import Drawing, device_width, mos, mos_length
 from udtally.rules import rule, snap
 
 # Near T = 0.75 VDD an NMOS has no gate drive left, so the switch is a PMOS.
-# 30 um settles a 300 fF node from T +- 0.2 V to 0.1 mV in under 1 ns at ss,
-# -40 C. The dummies are half the switch, one on each side, shorted and
-# driven by R, so that they take back the channel and overlap charge that the
-# switch leaves on N and on T when R_B rises.
-FINGERS        = 20
+# Its width is the least that the budget study finds to settle the largest
+# node of the closure from T +- 0.2 V to 0.1 mV in 1 ns at ss, -40 C. The
+# dummies are half the switch, one on each side, shorted and driven by R, so
+# that they take back the channel and overlap charge that the switch leaves
+# on N and on T when R_B rises.
+FINGERS        = 24
 DUMMY_FINGERS  = FINGERS // 2
 LENGTH         = 0.13
 PMOS_FINGER    = 1.50
@@ -46,9 +47,19 @@ def drop(drawing, gate, y):
     drawing.rect("Metal1", x - DROP_WIDTH / 2, y, x + DROP_WIDTH / 2, gate.y1)
 
 
+def island_lengths(fingers=FINGERS):
+    """Activ lengths of the node dummy, the switch and the T dummy."""
+    dummy = mos_length(LENGTH, fingers // 2)
+    return [dummy, mos_length(LENGTH, fingers), dummy]
+
+
+def cell_width(fingers=FINGERS):
+    return device_width(sum(island_lengths(fingers)) + 2 * ISLAND_GAP)
+
+
 def build():
-    islands = [mos_length(LENGTH, DUMMY_FINGERS), mos_length(LENGTH, FINGERS), mos_length(LENGTH, DUMMY_FINGERS)]
-    width = device_width(sum(islands) + 2 * ISLAND_GAP)
+    islands = island_lengths()
+    width = cell_width()
     drawing = Drawing("fn_reset", width)
     drawing.template()
 

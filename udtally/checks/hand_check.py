@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -11,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from udtally.cells import cw_unit, cw_unit_row4, cw_unit_row4_wide, fn_reset, t_bias, tap_bias
+from udtally.cells import cw_unit, cw_unit_row4, cw_unit_row4_narrow, fn_reset, t_bias, tap_bias
 
 # ----------------------------------------------------------------------------
 # Process figures, SG13G2 process specification, sections 2.1, 2.2, 2.8, 2.12 and 2.16
@@ -45,8 +46,10 @@ PMOS_OVERLAP   = 2.5254e-2        # um, lov with pre_layout = 1
 T_RATIO        = 0.75
 T_DIP          = 0.05
 SWING          = 0.2
-NODE_FF        = 300.0
 DROOP_NS       = 10.0
+ROOT           = Path(__file__).resolve().parents[2]
+RESET_DECK     = ROOT / "benches/fn_reset_dc.sp"
+POWERUP_DECK   = ROOT / "benches/t_bias_powerup.sp"
 
 # ----------------------------------------------------------------------------
 # Power-up of T, benches/t_bias_powerup.sp at ss
@@ -63,12 +66,63 @@ SETTLED_V      = 1e-3
 GATE_CURRENT_N = 1.748 / 20       # nA/um2, sg13_lv_nmos, gate at 0.9 V
 GATE_CURRENT_P = 0.4927 / 20      # nA/um2, sg13_lv_pmos, source and drain at 0.9 V, well at 1.2 V
 
+# ----------------------------------------------------------------------------
+# Node of the decision budget at tt
+# ----------------------------------------------------------------------------
+
+BUDGET_TABLE   = ROOT / "doc/cells/src/sttl_sense_x1.budget.csv"
+EXTRACTED_TILE = ROOT / "build/extracted/cw_unit.spice"
+SUMMARY_TT     = ROOT / "build/lib/udtally_tt.json"
+NODE_TILES     = 11
+NODE_INPUTS    = 5
+NODE_WIRING_FF = 20.0
+TAIL_ON_STATE  = "E & E_B, PHI alone"
+
 VALUES = "build/signoff/udtally/spec/values.csv"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+CNODE  = re.compile(r"^\s*\.param\s+cnode\s*=\s*(\S+?)f\s*$", re.I | re.M)
 
 
 class HandError(Exception):
     """A figure cannot be read."""
+
+
+def single_number(path, name, found):
+    """The one value found for a name in a file, as a finite number."""
+    if len(found) != 1:
+        raise HandError(f"{path}: {len(found)} lines for {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise HandError(f"{path}: {name} = {found[0]!r} is no number") from None
+    if not math.isfinite(value):
+        raise HandError(f"{path}: {name} = {found[0]} is not finite")
+    return value
+
+
+def deck_node_ff(path):
+    """The floating node of a bench deck in fF, the reset switch's own excluded."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"{path}: no bench deck")
+    value = single_number(path, ".param cnode = ...f", CNODE.findall(path.read_text()))
+    if value <= 0:
+        raise HandError(f"{path}: cnode of {value:g} fF is no capacitance")
+    return value
+
+
+def input_capacitance_ff(path, state=TAIL_ON_STATE, cell="sttl_sense_x1"):
+    """One live input of the sense gate in fF from a characterisation summary."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"{path}: no Liberty summary; run make characterise")
+    try:
+        value = json.loads(path.read_text())["cells"][cell]["input_capacitance_pf"][state]
+    except json.JSONDecodeError:
+        raise HandError(f"{path}: garbled JSON") from None
+    except (KeyError, TypeError):
+        raise HandError(f"{path}: no input capacitance of {cell} in the state {state}") from None
+    return 1000 * single_number(path, f"the input capacitance of {cell}", [value])
 
 
 # ----------------------------------------------------------------------------
@@ -81,14 +135,14 @@ def unit_ff(measured=None):
     return 2 * (CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side)
 
 
-def wide_ratio_error_pct(measured=None):
-    """Ratio error of a row of four whose first tile has larger squares, from area and perimeter."""
+def narrow_ratio_error_pct(measured=None):
+    """Ratio error of a row of four whose first tile has smaller squares, from area and perimeter."""
     def tile(side):
         return 2 * (CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side)
 
-    wide, unit = tile(cw_unit_row4_wide.WIDE_SIDE), tile(cw_unit.MIM_SIDE)
-    mean = (wide + (cw_unit_row4.COUNT - 1) * unit) / cw_unit_row4.COUNT
-    return 100 * (wide - mean) / mean
+    narrow, unit = tile(cw_unit_row4_narrow.NARROW_SIDE), tile(cw_unit.MIM_SIDE)
+    mean = (narrow + (cw_unit_row4.COUNT - 1) * unit) / cw_unit_row4.COUNT
+    return 100 * abs(narrow - mean) / mean
 
 
 def on_resistance_kohm(measured=None):
@@ -109,7 +163,70 @@ def release_step_mv(measured=None):
     level = T_RATIO * VDD - T_DIP
     channel = oxide * fn_reset.SWITCH_WIDTH * fn_reset.LENGTH * (level - VTP)
     overlap = oxide * PMOS_OVERLAP * fn_reset.SWITCH_WIDTH * (VDD - (level - VTP))
-    return 1000 * (channel / 2 + overlap) / NODE_FF
+    return 1000 * (channel / 2 + overlap) / deck_node_ff(RESET_DECK)
+
+
+def tile_capacitances(path):
+    """(N to P, N to every other net) of an extracted tile in fF.
+
+    Each cap_cmim is taken from the process figures by its area and
+    perimeter, and the wiring from the extracted capacitors.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"{path}: no extracted tile")
+    unit, strip, squares = 0.0, 0.0, 0
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) < 4 or words[0].startswith(("*", ".")):
+            continue
+        nets = {words[1], words[2]}
+        if words[0][0].upper() == "X" and words[3] == "cap_cmim":
+            sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            try:
+                width, length = (float(sizes[key].rstrip("u")) for key in ("w", "l"))
+            except (KeyError, ValueError):
+                raise HandError(f"{path}: cap_cmim without a readable w and l: {line.strip()!r}") from None
+            if nets != {"N", "P"}:
+                raise HandError(f"{path}: a cap_cmim between {' and '.join(sorted(nets))}")
+            unit += CMIM_AREA * width * length + CMIM_PERIMETER * 2 * (width + length)
+            squares += 1
+        elif words[0][0].upper() == "C" and "N" in nets:
+            try:
+                value = float(words[3]) * 1e15
+            except ValueError:
+                raise HandError(f"{path}: capacitor value {words[3]!r}") from None
+            if nets == {"N", "P"}:
+                unit += value
+            else:
+                strip += value
+    if not squares:
+        raise HandError(f"{path}: no cap_cmim between N and P")
+    return unit, strip
+
+
+def budget_row(path, quantity):
+    """One value of the committed budget table."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"{path}: no budget table; run python3 -m udtally.studies.budget")
+    with path.open() as stream:
+        rows = [line for line in csv.reader(row for row in stream if not row.startswith("#"))]
+    found = [row for row in rows[1:] if row and row[0] == quantity]
+    if len(found) != 1:
+        raise HandError(f"{path}: {len(found)} rows of {quantity!r}, not one")
+    try:
+        return float(found[0][1])
+    except (IndexError, ValueError):
+        raise HandError(f"{path}: {quantity} reads {found[0][1:2]}") from None
+
+
+def budget_unit_mv(measured):
+    """VDD Cu / Ctot at tt, from the extracted tile, the input load and the open switch."""
+    unit, strip = tile_capacitances(EXTRACTED_TILE)
+    node = (NODE_TILES * (unit + strip) + NODE_INPUTS * input_capacitance_ff(SUMMARY_TT)
+            + measured("fn_reset_dc.node_ff", "tt") + NODE_WIRING_FF)
+    return 1000 * VDD * unit / node
 
 
 def divider_ratio(measured=None):
@@ -146,7 +263,7 @@ def droop_mv(measured):
     operating point and the capacitance from its AC run.
     """
     current_pa = measured("fn_reset_dc.off_pa", "ss")
-    node_ff = NODE_FF + measured("fn_reset_dc.node_ff", "ss")
+    node_ff = deck_node_ff(RESET_DECK) + measured("fn_reset_dc.node_ff", "ss")
     return current_pa * 1e-12 * DROOP_NS * 1e-9 / (node_ff * 1e-15) * 1000
 
 
@@ -157,7 +274,7 @@ def powerup_us(measured):
     that a closed switch adds to its node come from their own benches at ss.
     """
     source_kohm = measured("t_source_resistance", "ss")
-    node_ff = NODE_FF + measured("fn_reset_dc.node_ff", "ss")
+    node_ff = deck_node_ff(POWERUP_DECK) + measured("fn_reset_dc.node_ff", "ss")
     total_ff = POWERUP_TAPS * measured("t_decoupling", "ss") + POWERUP_NODES * node_ff
     constant_us = source_kohm * 1e3 * total_ff * 1e-15 * 1e6
     return constant_us * math.log(T_RATIO * VDD_SS / SETTLED_V)
@@ -181,8 +298,8 @@ class Check:
 CHECKS = {
     "unit_capacitance_low":
         Check("tt", unit_ff, 1.0, 1.15, "the extraction adds plate wiring to the MIM"),
-    "cw_unit_ac.wide_ratio_error_pct":
-        Check("tt", wide_ratio_error_pct, 0.85, 1.05, "the plate wiring, equal on every tile, adds to the mean"),
+    "cw_unit_ac.narrow_ratio_error_pct":
+        Check("tt", narrow_ratio_error_pct, 0.85, 1.05, "the plate wiring, equal on every tile, adds to the mean"),
     "reset_on_resistance":
         Check("tt", on_resistance_kohm, 1.0, 1.8, "the hand estimate leaves out the body effect"),
     "fn_reset_dc.bare_step_mv":
@@ -200,6 +317,9 @@ CHECKS = {
         Check("ss", powerup_us, 0.9, 1.05, "T starts to charge during the VDD ramp"),
     "t_ratio_low":
         Check("tt", divider_ratio, 0.99, 1.01, "equal segments"),
+    "budget:unit u at tt":
+        Check("tt", budget_unit_mv, 0.97, 1.03,
+              "the study scales the kit model and the bench figures, the hand figure reads the extracted tile"),
     "t_source_resistance":
         Check("tt", source_resistance_kohm, 0.95, 1.05,
               "the kit model's width is 12 nm over the drawn one, against 6 nm in DWRPPD"),
@@ -237,15 +357,7 @@ def read_post(path, name):
         match = FIGURE.match(line)
         if match and match.group(1) == name:
             found.append(match.group(2))
-    if len(found) != 1:
-        raise HandError(f"{path}: {len(found)} lines for {name}, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise HandError(f"{path}: {name} = {found[0]!r} is no number") from None
-    if not math.isfinite(value):
-        raise HandError(f"{path}: {name} = {found[0]} is not finite")
-    return value
+    return single_number(path, name, found)
 
 
 class Measured:
@@ -256,6 +368,8 @@ class Measured:
         self.values = read_values(self.path)
 
     def __call__(self, name, corner):
+        if name.startswith("budget:"):
+            return budget_row(BUDGET_TABLE, name.split(":", 1)[1])
         if "." in name:
             bench, figure = name.split(".", 1)
             return read_post(self.path.parent / bench / corner / "post.log", figure)

@@ -1,12 +1,0 @@
-* cw_unit_row4_wide.cdl   test row of four tiles, the first with 2.05 um squares
-.SUBCKT cw_unit_row4_wide P0 P1 P2 P3 N T VDD VSS
-*.PININFO P0:I P1:I P2:I P3:I N:B T:B VDD:B VSS:B
-C0 N P0 cap_cmim w=2.05u l=2.05u m=1
-C1 N P0 cap_cmim w=2.05u l=2.05u m=1
-C2 N P1 cap_cmim w=2u l=2u m=1
-C3 N P1 cap_cmim w=2u l=2u m=1
-C4 N P2 cap_cmim w=2u l=2u m=1
-C5 N P2 cap_cmim w=2u l=2u m=1
-C6 N P3 cap_cmim w=2u l=2u m=1
-C7 N P3 cap_cmim w=2u l=2u m=1
-.ENDS

@@ -1,6 +1,6 @@
 # udtally
 
-udtally is a (7,3) parallel counter macro, pop73, for IHP SG13G2, built in self-timed threshold logic from the library's own leaf cells. Every cell is generated in Python from a table of the kit's layout rules, drawn with gdstk on one row template, and signed off with the `signoff` command. The design is described in the architecture document of the project (revision 3).
+udtally is a (7,3) parallel counter macro, pop73, for IHP SG13G2, built in self-timed threshold logic from the library's own leaf cells. Every cell is generated in Python from a table of the kit's layout rules, drawn with gdstk on one row template, and signed off with the `signoff` command. The design is described in the architecture document of the project (revision 4).
 
 ## 1 Getting started
 
@@ -55,8 +55,9 @@ The project's own checks run in `make test` next to `signoff`.
 |---|---|
 | `make check-rules` | the rule table against the values that the kit's KLayout DRC deck loads |
 | `make check-template` | every generated row cell against the row template |
+| `make check-magic` | Magic's full DRC of the kit (`drc(full)`) on the unit tile and its test rows, where any marker fails (`udtally/checks/magic_drc.py`, `flow/magic_drc.tcl`); the kit's KLayout deck in `signoff` stays the reference |
 | `make check-pins` | every signal pin of every row cell has an access point in OpenROAD's pin access, on the tracks of the row template and the kit's technology LEF (`udtally/checks/pin_access.py`) |
-| `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification and the kit's model cards, each in a stated band (`udtally/checks/hand_check.py`) |
+| `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification and the kit's model cards, each in a stated band, and the unit of the committed decision budget against VDD·Cu/Ctot from the extracted tile (`udtally/checks/hand_check.py`) |
 | `make characterise` | ends with `udtally/checks/hand_delay.py`, a hand-written delay deck of sttl_engen against the tt Liberty |
 
 The sizing of the sense gate is run by hand and is not part of `make test`. Each target writes a generated table that names its commit and netlist in its first lines.
@@ -83,16 +84,16 @@ Each datasheet names the command and the commit of the checkout that made its fi
 
 ## 6 Studies
 
-`make mc` runs the Monte Carlo study of the sense gate sttl_sense_x1, `python3 -m udtally.studies.sense_mc`, at every corner of the limits file. Each sample is one ngspice process with the kit's mismatch models of the low-voltage MOS, one thread and its own run folder, and the seeds are 1 to N (200 by default). Within that process the offset of the sample is found by a bisection of PHI minus TH to 0.05 mV, and the gate is then run at applied offsets from 0 to 30 mV in steps of 2.5 mV with PHI above TH. A run counts as an error when Q_B does not fall. The error counts of these direct runs must agree with the counts implied by the bisected offsets, or the study stops. It prints σin beside a hand figure from the kit's threshold coefficients and a `.op` of the hand CDL, and a σin above the 3.5 mV of the decision budget is printed as a miss.
+`make mc` runs the Monte Carlo study of the sense gate sttl_sense_x1, `python3 -m udtally.studies.sense_mc`, at every corner of the limits file. Each sample is one ngspice process with the kit's mismatch models of the low-voltage MOS, one thread and its own run folder, and the seeds are 1 to N (200 by default). `MC_FIRST_SEED=700001` starts the seeds there instead, so that a run draws samples that the committed table never used; its table and plot are written under `build/mc/`, and a first seed that is no whole number from 1 is refused. Within that process the offset of the sample is found by a bisection of PHI minus TH to 0.05 mV, and the gate is then run at applied offsets from 0 to 30 mV in steps of 2.5 mV with PHI above TH. A run counts as an error when Q_B does not fall. The error counts of these direct runs must agree with the counts implied by the bisected offsets, or the study stops. The same bisection on the gate without mismatch gives its nominal offset at each corner. The study prints the nominal offset, the mean and σin beside a hand figure from the kit's threshold coefficients and a `.op` of the hand CDL, and a σin above the 3.5 mV of the decision budget is printed as a miss.
 
 The extracted netlist `build/extracted/sttl_sense_x1.spice` is simulated when it exists, and `make mc MC_FLAGS=--schematic` simulates the hand CDL instead. MC_FLAGS also takes `--samples`, `--jobs` (2 by default) and `--corner`. A failed run, a sample that does not resolve or a missing netlist stops the study. The outputs are listed in the following table.
 
 | output | contents | committed |
 |---|---|---|
 | `build/mc/sense_mc.csv` | offset of every sample and the outcome of each direct run | no |
-| `doc/cells/sttl_sense_x1_mc.csv` | error count and rate per corner and applied offset, with the mean, σin and hand figure of each corner and the generator, commit, netlist and sample count | yes |
+| `doc/cells/sttl_sense_x1_mc.csv` | error count and rate per corner and applied offset, with the nominal offset, mean, σin and hand figure of each corner and the generator, commit, netlist and seeds | yes |
 | `doc/cells/sttl_sense_x1_mc.png` | error rate against the applied offset at each corner, with the Gaussian of the measured mean and σin | yes |
 
 The committed table and plot come from the run of the extracted netlist named in the table's header.
 
-`python3 -m udtally.studies.budget` recomputes the decision budget of the architecture (section 3) with the unit tile of the last `signoff run` (`build/signoff/udtally/spec/values.csv`), the input capacitance of the sense gate from the tt characterisation (`build/lib/udtally_tt.json`, PHI stepped alone with the tails on) and the larger σin of `doc/cells/sttl_sense_x1_mc.csv`. It writes `doc/cells/src/sttl_sense_x1.budget.csv`, which the datasheet of the gate shows. The unit error, gate-load steering and kick residual keep the allowances of the architecture until the weights and pop73_timing benches exist.
+`make budget` (`python3 -m udtally.studies.budget`) closes the decision budget of the architecture (section 3) and sizes the unit tile and the reset switch. It reads the figures of the last `signoff run` of this checkout (`build/signoff/udtally/spec/values.csv`, the bench post logs and the simulated netlists beside it), the input capacitance of the sense gate from the tt and ss characterisation (PHI stepped alone with the tails on), and σin and the nominal offset from `doc/cells/sttl_sense_x1_mc.csv`. It refuses figures that were measured on other sizes than the generators draw. Each candidate MIM side takes the kit's cap_cmim model at tt, at the slow corner and at the slow corner with the MIM at bcs, plus the wiring of the extracted tile. Each switch width scales the on-resistance, node capacitance and settling of fn_reset_dc from the drawn width. The node wiring of 20 fF is the one allowance, and the unit error, gate-load steering and kick residual keep their shares of the budget until the weights and pop73_timing benches measure them. The study writes the closure at the chosen point to `doc/cells/src/sttl_sense_x1.budget.csv` and every candidate with its node area to `doc/cells/src/budget_candidates.csv`. The chosen point is the least node area that meets 4 σin at the 3.5 mV limit, the on-resistance and the settling limits and that can be drawn, and pytest holds the drawn tile, the drawn switch and the node of the reset benches to it.
