@@ -101,6 +101,20 @@ def test_least_margin_in_both_orders_of_the_corners(monkeypatch):
     assert candidate().least_margin() == found
 
 
+def test_largest_node_in_both_orders_of_the_corners(monkeypatch):
+    found = candidate().largest_node_ff
+    assert found == max(candidate().node_ff(where) for where in budget.CLOSURE_CORNERS)
+    monkeypatch.setattr(budget, "CLOSURE_CORNERS", tuple(reversed(budget.CLOSURE_CORNERS)))
+    assert candidate().largest_node_ff == found
+
+
+@pytest.mark.parametrize("rated, cold", [(0.2, 0.5), (0.5, 0.2)])
+def test_worst_switch_row_in_both_orders(rated, cold):
+    values = {("reset_on_resistance", "tt"): rated, ("reset_on_resistance_cold", "ss temp=-40"): cold,
+              ("reset_settling", "tt"): 9.0}
+    assert max(budget.rows_of(values, budget.RON_ROWS)) == 0.5
+
+
 def test_least_tile_that_closes():
     chosen = candidate(side=3.0, fingers=30, settle_ns=0.1)
     least = budget.least_unit_ff(chosen)
