@@ -21,12 +21,12 @@ The findings are listed in the following table.
      - At ss, half a unit is 15.75 to 20.25 mV. A 7 mV kick residual and 0.07 u of unit error leave 6.5 to 10.4 mV, and the kit's mismatch model gives about 10 mV of offset for a 1 µm × 0.3 µm pair.
      - serious
      - The margin is derived from the kit's mismatch coefficients: σin ≤ 3.5 mV, u ≈ 50 mV, a unit tile of about 12.5 fF and a node of about 300 fF.
-     - The unit tile is built: cw_unit_ac gives 13.13 fF at tt and 14.34 fF at ss. sttl_sense_x1 is built, sized by its sizing bench and signed off. ``make mc`` on its extracted netlist (200 samples per corner, commit a2dd89e) gives σin of 3.16 mV at tt and 2.90 mV at ss, within the 3.5 mV of the budget; the hand CDL gave 3.53 mV and 3.29 mV at the same commit, and the hand figure from the kit's coefficients is 2.91 mV without the cross-coupled pair. With the extracted input load of 37.7 fF the recomputed budget leaves 11.8 mV, 3.75 σin, short of 4 σin, and the miss stands in signoff/pending. pop73_vectors and the macro part of sense_mc are pending.
+     - The budget study (``make budget``) closes the inequality of revision 4 with the loads measured on the built cells. With 2.4 µm squares the tile is 18.64 fF at tt, the node 482 fF, and the unit 46.5 mV at tt and 43.1 mV at ss with the MIM at bcs, which leaves 14.26 mV, 4.07 σin at the 3.5 mV limit and 4.52 σin at the measured 3.16 mV. ``make mc`` on the extracted gate (200 samples per corner, seeds 1 to 200, commit 18cd927) gives σin of 3.16 mV at tt and 2.90 mV at ss, means of 0.15 mV and 0.10 mV, and a nominal offset of -0.025 mV at both corners, so the gate shows no systematic offset at the 0.05 mV resolution of the bisection. Twenty samples of seeds 700001 to 700020 (``MC_FIRST_SEED``) gave a mean of 1.25 mV at tt, 2.5 standard errors from zero, which the 200 samples and the nominal offset do not bear out. pop73_vectors and the macro part of sense_mc are pending.
    * - R2
      - A 2.1 fF unit needs a 1.05 fF half tile, a 0.82 µm square, below the 1.14 µm MIM width.
      - serious
-     - A unit is two identical MIM squares of 2.0 µm and the half tile is one of them.
-     - signoff drc passes on cw_unit. cw_half and its ratio are pending.
+     - A unit is two identical MIM squares and the half tile is one of them.
+     - The squares are 2.4 µm since revision 4. signoff drc passes on cw_unit, and Magic's full DRC (``make check-magic``) finds no marker on it. cw_half and its ratio are pending.
    * - R3
      - ny0 with five dummies in inversion has 0.82 of phi's unit, so gy0 gives y0 = 1 at S = 6 and y0 = 0 at S = 1, while a bench on extracted capacitance passes.
      - serious
@@ -56,7 +56,7 @@ The findings are listed in the following table.
      - 2 kΩ on a 112 fF node is 0.22 ns, so a 4 τ lead takes 0.9 ns at ss.
      - moderate
      - The reset switch is held to 1 kΩ over T ± 0.2 V at every corner, and the lead is stated against a measured kick residual of at most 2 mV.
-     - fn_reset is a 30 µm PMOS with half-size dummies. With its T side held at 0.75·VDD less 0.05 V, fn_reset_dc gives at most 0.21 kΩ at tt and 0.39 kΩ at ss, and 0.61 kΩ at ss, -40 C, where a 300 fF node settles to 0.1 mV in 0.84 ns (``signoff run`` at commit 9319faf). The kick residual in pop73_timing is pending.
+     - fn_reset is a 36 µm PMOS with half-size dummies, the width that the budget study chose. With its T side held at 0.75·VDD less 0.05 V, fn_reset_dc gives at most 0.17 kΩ at tt and 0.33 kΩ at ss, and 0.51 kΩ at ss, -40 C, where the largest node of the budget (420 fF and the switch's own 61 fF) settles to 0.1 mV in 0.96 ns (``signoff run`` at commit 5868b56). The kick residual in pop73_timing is pending.
    * - R9
      - 5 µA at 1.2 V is 240 kΩ with a 45 kΩ source at 0.75 VDD. 18 to 54 fC per cycle from the tails with 0.5 pF on T put T 92 mV low at release.
      - moderate
@@ -91,17 +91,17 @@ Revision 3 states how the reset switch is measured and how its charge is cancell
      - Six 54 µm switches step each 300 fF node by +107 mV at tt when RESET opens and put 29 fC each into T. A skew of 10 ps between two R_B edges leaves 14 mV between PHI and TH.
      - serious
      - The switch is kept near 24 µm, with half-size dummies on the node side and the T side driven by the opposite phase. One R_B driver feeds a balanced tree, and a tap_bias sits beside every fn_reset.
-     - fn_reset_dc opens the drawn 30 µm switch on a 300 fF node with 50 ps edges. The step is -0.13 mV at tt and +0.04 mV at ss with the dummies, held to ±2 mV by the project row reset_release_step. The same switch without dummies, as a schematic device in the deck, steps the node by 53 mV at tt and puts 17.7 fC into T, against 0.16 fC with them. The skew of the R_B tree and the release differential of every compared pair are pending in pop73_timing.
+     - fn_reset_dc opens the drawn 36 µm switch on a 420 fF node with 50 ps edges. The step is -0.11 mV at tt and +0.03 mV at ss with the dummies, held to ±2 mV by the project row reset_release_step. The same switch without dummies, as a schematic device in the deck, steps the node by 46 mV at tt and puts 21.1 fC into T, against 0.19 fC with them (``signoff run`` at commit 5868b56). The skew of the R_B tree and the release differential of every compared pair are pending in pop73_timing.
    * - R13
      - Both terminals at T - 0.2 V gave 3.1 kΩ for 18 µm at ss, -40 C, a state that the macro never reaches.
      - serious
      - fn_reset_dc holds the T side at 0.75·VDD less 0.05 V and sweeps the node over it ± 0.2 V, and a settling figure is added.
-     - fn_reset_dc at tt and ss and the project rows at -40 C: at most 0.61 kΩ and 0.84 ns to 0.1 mV on 300 fF at ss, -40 C, against 1 kΩ and 1 ns. The switch was widened from 24 µm to 30 µm because 24 µm settled in 0.99 ns on the schematic at ss, -40 C, with no room for the extracted wiring.
+     - fn_reset_dc at tt and ss and the project rows at -40 C: at most 0.51 kΩ, and 0.96 ns to 0.1 mV on the largest node of the budget at ss, -40 C, against 1 kΩ and 1 ns. The switch was widened from 24 µm to 30 µm for a 300 fF node, and to 36 µm by the budget study of revision 4 for its larger node.
    * - R14
      - With E high, T charges its decoupling and six nodes through 45 to 49 kΩ, and at 0.5 µs it is 66 mV low at ss, -40 C.
      - moderate
-     - The hold is five time constants, about 1 µs.
-     - t_bias_powerup ramps VDD in 100 ns with six tap_bias cells and six fn_reset cells closed onto 300 fF nodes. T comes within 1 mV of its value 1.39 µs after VDD is valid at tt and 1.49 µs at ss, also at -40 C. Five time constants leave T 7.4 mV away at ss, so the 1 µs hold misses the 1 mV figure, and the rows t_powerup and t_powerup_cold stand in the pending list until the hold is restated.
+     - The hold was five time constants, about 1 µs. Revision 4 restates it as 3 µs.
+     - t_bias_powerup ramps VDD in 100 ns with six tap_bias cells and six fn_reset cells closed onto nodes of 420 fF, the largest node of the budget without its switch. T comes within 1 mV of its value 1.64 µs after VDD is valid at tt and 1.76 µs at ss (1.77 µs at ss, -40 C), within the 3 µs hold that the rows t_powerup and t_powerup_cold hold it to (``signoff run`` at commit 5868b56). With the 300 fF nodes of revision 3 it took 1.49 µs at ss and missed the hold of 1 µs.
    * - R15
      - The CI slow corner has the MIM at its largest, where the margin inequality is easiest to meet.
      - moderate
@@ -113,7 +113,39 @@ Revision 3 states how the reset switch is measured and how its charge is cancell
      - Slice nodes are padded to the macro's node capacitance, node routes are drawn as in the macro, and a half-unit step comes from a half-swing plate.
      - Pending: the routed slice and slice_function. Every row cell that the slice needs is built, and each passes OpenROAD's pin access on the kit's technology LEF (``make check-pins``).
 
-3 Later changes
+3 Review of revision 4
+----------------------
+
+Revision 4 closes the decision budget with the loads measured on the built cells, sizes the unit tile and the reset switch again, and restates the power-up hold and the timing targets. One reviewer who had no part in it worked its cases in ngspice decks with the kit's models. The findings are listed in the following table, with the test or run that covers each fix, or the part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - With the tails off, S floats to 0.87 V at tt, and TAIL draws 7.8 fC per live input and as much per dummy. An S node with three dummies has drawn 20 % of that charge 0.25 ns after TAIL, so with RESET opened 4 τ after TAIL, phi moved 11 mV against ny1 at tt and 18 to 22 mV at ss after release, while the differential at release read 2 to 4 mV.
+     - serious
+     - The TAIL lead is set by the settling of the most heavily loaded S node, about 2 ns at tt and 3 ns at ss, and a gate whose S settles faster is preferred. The kick residual is taken at the E1 and E2 instants.
+     - Pending: the tail-lead bench of the sense gate with its S node carrying dummies, with the E_B to E constraint in its Liberty (plan:tail_lead in signoff/pending), and the release differential at E1 and E2 in pop73_timing.
+   * - R18
+     - The first-layer decision was taken from the bare gate. A gate with four dummies on S, released 0.35 ns (tt) and 0.9 ns (ss) after TAIL, took 0.50 ns and 0.92 ns longer, and DONE passes through a sttl_engen and a sttl_join3 of 0.3 ns and 0.42 ns. With the lead of R17 the sum is 3.5 to 3.9 ns at tt and 5.5 to 6.6 ns at ss.
+     - moderate
+     - E falling to DONE is held to 4 ns at tt and 7 ns at ss.
+     - Pending: pop73_timing, whose row in signoff/pending carries these targets. ``make sizing`` gives the decision of the extracted gate at the two edges of the common-mode window: at tt, 22 mV decides in 614 ps at 0.6 V and 546 ps at 1.05 V (doc/cells/src/sttl_sense_x1.sizing.csv, commit fd861c7), with the tail settled.
+   * - R19
+     - Near its offset the gate holds Q and Q_B both low for about 0.5 ns. At S = 4, ss, with g4 at its offset, the NAND of sttl_engen reads both-low as done and E2 is released on half-moved thresholds, so the count is 111. In the second layer both-low forces the NAND latch of sttl_obuf to Y = 1 and raises DONE.
+     - serious
+     - sttl_engen gives done only when exactly one of Q and Q_B is low, and sttl_obuf sets and resets Y only on the two decided states and drives G = Q and not Q_B.
+     - Pending: the redrawn sttl_engen with a both-low case in signoff's logic check, sttl_obuf with its both-low logic case, and the case of pop73_timing with one gate held at its offset. The sttl_engen of the library still reads both-low as done.
+
+The budget study of revision 4 chose a tile of two 2.4 µm squares and a 36 µm switch, against the hand estimate of about 2.7 µm and 50 µm. The input load at ss is 29.6 fF against 37.7 fF at tt, and the study takes each corner's own load, which leaves a smaller node at ss with the MIM at bcs. Vmim arrays with cuts on MIM.d at every edge, which keep Magic's full DRC clean, exist for sides up to 2.40 µm and from 2.82 µm, so 2.4 µm is also the largest side below that gap.
+
+4 Later changes
 ---------------
 
-A change to the architecture gets one reviewer of the same kind before design work on it starts. No such change has been made since revision 3. Two departures of the cells from its text are stated in their datasheets: fn_reset is a PMOS switch with dummies and no NMOS, because the NMOS of a transmission gate has no gate drive at T, and the switch is 30 µm rather than about 24 µm.
+A change to the architecture gets one reviewer of the same kind before design work on it starts. No such change has been made since revision 4. One departure of the cells from its text is stated in its datasheet: fn_reset is a PMOS switch with dummies and no NMOS, because the NMOS of a transmission gate has no gate drive at T.
