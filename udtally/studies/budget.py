@@ -407,7 +407,7 @@ def closure_rows(chosen):
         ("node capacitance Ctot at tt", chosen.node_ff(tt), "fF",
          f"{UNITS_PER_NODE} tiles, {LIVE_INPUTS} inputs, switch and wiring"),
         ("node capacitance Ctot at ss, MIM bcs", chosen.node_ff(slow), "fF", "the same at ss with the MIM at bcs"),
-        ("largest node capacitance", chosen.largest_node_ff, "fF", "ss with the MIM at wcs; the reset benches' node"),
+        ("largest node capacitance", chosen.largest_node_ff, "fF", "largest of the three corners; the reset benches' node"),
         ("unit u at tt", chosen.unit_mv(tt), "mV", "VDD Cu / Ctot at 1.2 V"),
         ("unit u at ss, MIM bcs", chosen.unit_mv(slow), "mV", "VDD Cu / Ctot at 1.08 V"),
         ("half a unit at ss, MIM bcs", chosen.unit_mv(slow) / 2, "mV", "0.5 u"),
