@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. Each stage of ``.ci/run`` has
 2 Times
 -------
 
-The following table gives the stage times of the run on 2026-12-20 at commit 9319faf, which builds the nine row cells cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias, tap_bias, fill_bias_1 and fill_bias_2 and the test rows cw_unit_row4 and cw_unit_row4_wide, and characterises the nine row cells at tt and ss. The Python packages were already present on the machine, so the install stage only checked them. A ``signoff run`` of the same commit ran on four other cores of the machine at the same time.
+The following table gives the stage times of the run on 2026-12-20 at commit 3c189bc, which builds the nine row cells cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias, tap_bias, fill_bias_1 and fill_bias_2 and the test rows cw_unit_row4 and cw_unit_row4_narrow, and characterises the nine row cells at tt and ss. The Python packages were already present on the machine, so the install stage only checked them. Nothing else ran on the machine during the run.
 
 .. list-table::
    :header-rows: 1
@@ -19,26 +19,29 @@ The following table gives the stage times of the run on 2026-12-20 at commit 931
      - Measured
    * - install
      - 6 min
-     - 4 s
+     - 3 s
    * - generate cells, route pop73
      - 6 min
-     - 2 s (no routed block yet)
+     - 1 s (no routed block yet)
    * - signoff extract and characterisation
      - 12 min
-     - 224 s (extract 3 s, characterisation 221 s)
+     - 362 s (extract 5 s, characterisation 357 s)
    * - pytest and own checks
      - 4 min
-     - 121 s (pin access 105 s, pytest 14 s)
+     - 324 s (pin access 294 s, pytest 26 s, Magic DRC of the tiles 4 s), over its cap
    * - signoff run, faults included
      - 30 min
-     - 360 s
+     - 618 s
    * - whole run
      - 60 min
-     - 710 s
+     - 1310 s
 
-The characterisation reported 155 ngspice runs per corner on two jobs, 104 s at tt and 115 s at ss. The pin-access check spends most of its time on the Metal3 N strap of fn_reset, which OpenROAD tries at every crossing of the Metal2 and Metal4 tracks. Within ``signoff run``, DRC took 36 s, abutment 32 s, and logic, arcs and the benches 163 s, run side by side on the two cores. The four planted faults took 196 s.
+The pytest and own checks stage is over its cap, and the overrun stands in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. On the same machine, with nothing else running, the pin access of the row cells of commit 14a2381 took 195 s and that of the cells of commit 3c189bc took 295 s, so the wider switch added about half. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. In the CI run at commit 14a2381 the same check took 89 s, so the machine also ran about twice as slow in this run as in that one, and the characterisation and ``signoff run`` stages show the same. Within ``signoff run``, DRC took 45 s, abutment 65 s, logic 265 s and arcs 249 s, run side by side on the two cores, and the four planted faults took 305 s.
 
-The run before the cells of the T network, at commit 2fd84d5, took 451 s: characterisation 316 s, pytest and own checks 17 s, and ``signoff run`` 111 s.
+3 Earlier runs
+--------------
+
+The run at commit 9319faf, before the redraw of the unit tile and the reset switch, took 710 s: characterisation 221 s, pytest and own checks 121 s (pin access 105 s), and ``signoff run`` 360 s, with a ``signoff run`` of the same commit on four other cores of the machine. The run before the cells of the T network, at commit 2fd84d5, took 451 s: characterisation 316 s, pytest and own checks 17 s, and ``signoff run`` 111 s.
 
 Earlier measurements of the same kind, before the sense gate, are given in the following table.
 
@@ -62,4 +65,4 @@ Earlier measurements of the same kind, before the sense gate, are given in the f
      - 129 s
      - 188 s
 
-The characterisation stage varies by about a third from run to run on this machine, and every stage stays inside its cap. The Monte Carlo study (``make mc``) and the sizing runs (``make sizing``) are not part of CI.
+The characterisation stage varies by about a third from run to run on this machine. The Monte Carlo study (``make mc``, 6480 s for 200 samples at tt and ss on four jobs at commit 18cd927, beside other runs), the sizing runs (``make sizing``, 528 s on the extracted netlist) and the budget study (``make budget``, under a second) are not part of CI.
