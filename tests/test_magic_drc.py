@@ -69,3 +69,27 @@ def test_tile_with_centred_cuts_has_markers(tmp_path, monkeypatch):
     markers = magic_drc.check(path)
     assert "MIM.e" in {magic_drc.rule_name(rule) for rule in markers}
     assert magic_drc.main([str(path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Vmim arrays on MIM.d
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("side, count", [(2.0, 2), (2.4, 2), (2.85, 3), (3.25, 3)])
+def test_vmim_rows_reach_mim_d_at_both_edges(side, count):
+    rows = geometry.vmim_rows(side)
+    assert len(rows) == count
+    assert rows[0] == pytest.approx(0.36) and rows[-1] + 0.42 == pytest.approx(side - 0.36)
+    gaps = [after - before - 0.42 for before, after in zip(rows, rows[1:])]
+    assert all(0.42 - 1e-9 <= gap <= geometry.VMIM_REACH + 1e-9 for gap in gaps)
+
+
+@pytest.mark.parametrize("side, drawable", [(2.4, True), (2.45, False), (2.8, False), (2.85, True),
+                                             (3.25, True), (3.3, False), (1.1, False)])
+def test_tile_sides_that_can_be_drawn(side, drawable):
+    assert cw_unit.drawable(side) is drawable
+
+
+def test_side_without_vmim_array_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="no Vmim array reaches MIM.d"):
+        cw_unit.draw_tile("cw_unit", 2, 2.6)
