@@ -129,18 +129,20 @@ def input_capacitance_ff(path, state=TAIL_ON_STATE, cell="sttl_sense_x1"):
 # Hand figures
 # ----------------------------------------------------------------------------
 
+def mim_ff(width, length):
+    """One MIM from the area and perimeter capacitance."""
+    return CMIM_AREA * width * length + CMIM_PERIMETER * 2 * (width + length)
+
+
 def unit_ff(measured=None):
-    """Two MIM squares from the area and perimeter capacitance."""
-    side = cw_unit.MIM_SIDE
-    return 2 * (CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side)
+    """Two MIM squares of the tile."""
+    return 2 * mim_ff(cw_unit.MIM_SIDE, cw_unit.MIM_SIDE)
 
 
 def narrow_ratio_error_pct(measured=None):
     """Ratio error of a row of four whose first tile has smaller squares, from area and perimeter."""
-    def tile(side):
-        return 2 * (CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side)
-
-    narrow, unit = tile(cw_unit_row4_narrow.NARROW_SIDE), tile(cw_unit.MIM_SIDE)
+    narrow = 2 * mim_ff(cw_unit_row4_narrow.NARROW_SIDE, cw_unit_row4_narrow.NARROW_SIDE)
+    unit = unit_ff()
     mean = (narrow + (cw_unit_row4.COUNT - 1) * unit) / cw_unit_row4.COUNT
     return 100 * abs(narrow - mean) / mean
 
@@ -189,7 +191,7 @@ def tile_capacitances(path):
                 raise HandError(f"{path}: cap_cmim without a readable w and l: {line.strip()!r}") from None
             if nets != {"N", "P"}:
                 raise HandError(f"{path}: a cap_cmim between {' and '.join(sorted(nets))}")
-            unit += CMIM_AREA * width * length + CMIM_PERIMETER * 2 * (width + length)
+            unit += mim_ff(width, length)
             squares += 1
         elif words[0][0].upper() == "C" and "N" in nets:
             try:
