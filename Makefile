@@ -11,11 +11,11 @@ LOGIC_CELLS  = sttl_engen sttl_join3 sttl_sense_x1
 MIM_CELLS    = cw_unit cw_unit_row4 cw_unit_row4_narrow
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all deps build extract characterise views check-template check-magic check-rules check-pins pytest signoff \
-        hand-check datasheets budget \
+.PHONY: all deps build extract characterise views check-template check-magic check-rules check-pins check-tail \
+        pytest signoff hand-check datasheets budget \
         sizing sizing-sweep sizing-check mc test clean
 
-all: build check-template signoff hand-check
+all: build check-template check-tail signoff hand-check
 
 # ----------------------------------------------------------------------------
 # Views
@@ -58,6 +58,11 @@ check-rules: deps
 check-pins: build
 	@$(STAGE) $(PYTHON) -m udtally.checks.pin_access build/lef/udtally_site.lef $(ROW_CELLS:%=build/lef/%.lef)
 
+# signoff's arcs check finds no legal sequence that shows the setup of E_B,
+# so this run of the sense gate stands in for it
+check-tail: characterise
+	@$(STAGE) $(PYTHON) -m udtally.checks.tail_setup
+
 pytest: deps
 	@$(STAGE) $(PYTHON) -m pytest -q tests
 
@@ -67,7 +72,7 @@ signoff: build characterise
 hand-check: signoff
 	@$(STAGE) $(PYTHON) -m udtally.checks.hand_check
 
-test: build check-template check-magic check-rules check-pins pytest signoff hand-check
+test: build check-template check-magic check-rules check-pins check-tail pytest signoff hand-check
 
 # ----------------------------------------------------------------------------
 # Datasheets
@@ -76,7 +81,8 @@ test: build check-template check-magic check-rules check-pins pytest signoff han
 # Figures come from the signoff run and characterisation of this checkout.
 
 datasheets: signoff
-	@$(STAGE) $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS)
+	@$(STAGE) { $(PYTHON) -m udtally.studies.tail_table && \
+	    $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS); }
 
 # ----------------------------------------------------------------------------
 # Sense gate sizing

@@ -6,10 +6,10 @@
 * ---------------------------------------------------------------------------
 * timeline
 * ---------------------------------------------------------------------------
-* The tail is on for 2 ns before E falls, as the TAIL, RESET and PLATE steps
-* of the macro give it, so that the diode loads have settled at release.
+* The tail is on for the TAIL lead of the characterisation before E falls,
+* as the TAIL, RESET and PLATE steps of the macro give it.
 .param tail    = 1n
-.param lead    = 2n
+.param lead    = 3.5n
 .param ramp    = 50p
 .param release = {tail + lead}
 .param settled = {release + 2.5n}

@@ -269,9 +269,11 @@ The runs of the gate are given in the following table.
    * - Run
      - Stimulus
    * - E edges
-     - E_B high from the start, PHI and TH at a decision, E falls at 0.5 ns and rises 5 ns later, at every slew and load of the grid, once with PHI above TH and once below. E falling gives cell_fall of the output that falls, and E rising cell_rise (precharge).
+     - E_B rises from 0 at 0.2 ns with a 50 ps slew and E falls 3.5 ns later, the TAIL lead, then rises 5 ns after falling, at every slew and load of the grid, once with PHI above TH and once below. E falling gives cell_fall of the output that falls, and E rising cell_rise (precharge).
    * - setup and hold
-     - PHI and TH swap at a gap before (setup) or after (hold) E falls, at 50 ps slews and the lightest load. The gap is found by a bisection of nine steps between -0.2 and 0.6 ns.
+     - PHI and TH swap at a gap before (setup) or after (hold) E falls, at 50 ps slews and the lightest load, with E_B risen at the TAIL lead before E falls. The gap is found by a bisection of nine steps between -0.2 and 0.6 ns.
+   * - TAIL lead
+     - E_B rises at a lead before E falls, at 50 ps slews and the lightest load, once with PHI above TH and once below. The lead is found by a bisection of nine steps between 0 and 6 ns.
    * - input swap
      - PHI and TH swap up and back in each legal enable state: precharge with the tail off, the TAIL lead, and evaluation.
    * - input step
@@ -280,6 +282,8 @@ The runs of the gate are given in the following table.
      - E_B rises and falls with E high.
    * - standing power
      - one DC operating point of each of the six legal states, with the latch started on the side that PHI chose.
+
+The tail is driven as the macro drives it. E_B rises from 0, so that S starts from the level at which it floats with the tail off, about 0.87 V at tt, and falls through the tail until E falls. The tables are taken at a lead of 3.5 ns, the largest least lead that the tail_lead bench finds for a gate with four dummy inputs on S, at the release of a first-layer or a second-layer gate and at tt, ss or ss at -40 °C, rounded up. S of the characterised gate carries no dummies, so its own setup of E_B is shorter than that lead.
 
 The diode loads settle slowly at ss, and the precharge delay at ss moved by 8 % when E rose 3 ns after falling rather than 5 ns, so E stays low for 5 ns. The transients of the gate take steps of at most 5 ps, which moved no delay by more than 0.02 % against 2 ps.
 
@@ -295,6 +299,8 @@ The quantities that differ from those of the other logic cells are defined in th
      - the least time from PHI and TH at 50 % to E at 50 % at which the gate stores the new data, with the output that must stay high never below half the swing and the decision delay pushed out by at most 10 % of its delay with the data 0.6 ns early
    * - hold
      - the least time from E at 50 % to PHI and TH at 50 % at which the gate keeps the old data under the same conditions
+   * - setup of E_B
+     - the least time from E_B rising at 50 % to E falling at 50 % at which the gate stores the data with its decision delay pushed out by at most 10 % of the delay with E_B 6 ns early, the larger of the two data levels; it is the setup_falling of E_B to E, with a rise_constraint alone, and the ``$setup(posedge E_B, negedge E, ...)`` of the Verilog model
    * - output energy
      - as for the other logic cells over a window that closes 5 ns after the edge, less the standing current of the state at the close, which is the current of the tail and mirrors while E is low or E and E_B are high
    * - pin capacitance of PHI and TH

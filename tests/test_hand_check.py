@@ -11,6 +11,8 @@ OFF_PA = 3000.0
 NODE_FF = 50.0
 SOURCE_KOHM = 50.0
 DECAP_FF = 400.0
+S_OPEN_MV = 476.0
+S_LAST_MV = 439.0
 TILE = ROOT / "tests/fixtures/hand_check/cw_unit.spice"
 
 
@@ -23,6 +25,9 @@ def decks_and_tile(tmp_path, monkeypatch):
         deck = decks / f"{name.lower()}.sp"
         deck.write_text("* deck\n.param cnode = 300f\n")
         monkeypatch.setattr(hand_check, name, deck)
+    tail = decks / "tail_lead.sp"
+    tail.write_text("* deck\n.param ctiles  = 225f\n.param cinput  = 37.7f\n")
+    monkeypatch.setattr(hand_check, "TAIL_DECK", tail)
     monkeypatch.setattr(hand_check, "EXTRACTED_TILE", TILE)
     monkeypatch.setattr(hand_check, "SUMMARY_TT", CASES / "hand_check/udtally_tt.json")
     monkeypatch.setattr(hand_check, "BUDGET_TABLE", tmp_path / "budget.csv")
@@ -30,7 +35,8 @@ def decks_and_tile(tmp_path, monkeypatch):
 
 def write_run(folder, **ratios):
     """values.csv, post logs and budget table in which every checked figure is its hand value times a ratio."""
-    logs = {("fn_reset_dc", "ss"): {"off_pa": OFF_PA, "node_ff": NODE_FF}, ("fn_reset_dc", "tt"): {"node_ff": NODE_FF}}
+    logs = {("fn_reset_dc", "ss"): {"off_pa": OFF_PA, "node_ff": NODE_FF}, ("fn_reset_dc", "tt"): {"node_ff": NODE_FF},
+            ("tail_lead", "tt"): {"hand_s_open_mv": S_OPEN_MV, "hand_s_last_mv": S_LAST_MV}}
     rows = {("t_source_resistance", "ss"): SOURCE_KOHM, ("t_decoupling", "ss"): DECAP_FF}
 
     def measured(name, corner):
@@ -92,6 +98,14 @@ def test_hand_powerup():
     figures = {"t_source_resistance": SOURCE_KOHM, "t_decoupling": DECAP_FF, "fn_reset_dc.node_ff": NODE_FF}
     expected = 50e3 * 4.5e-12 * 1e6 * 6.6970
     assert hand_check.powerup_us(lambda name, corner: figures[name]) == pytest.approx(expected, rel=1e-4)
+
+
+def test_hand_tail_residual():
+    # four dummies of 37.7 fF times 37 mV of S still to fall, on 225 fF + 5 * 37.7 fF + 50 fF
+    figures = {"tail_lead.hand_s_open_mv": S_OPEN_MV, "tail_lead.hand_s_last_mv": S_LAST_MV,
+               "fn_reset_dc.node_ff": NODE_FF}
+    expected = 4 * 37.7 * 37.0 / (225 + 5 * 37.7 + 50)
+    assert hand_check.tail_residual_mv(lambda name, corner: figures[name]) == pytest.approx(expected, rel=1e-4)
 
 
 def test_hand_budget_unit():
@@ -260,3 +274,32 @@ def test_garbled_divider_row_fails(tmp_path, row):
     path.write_text(text)
     with pytest.raises(hand_check.HandError, match="no number"):
         hand_check.read_values(path)
+
+
+# ----------------------------------------------------------------------------
+# Least leads against the characterisation lead
+# ----------------------------------------------------------------------------
+
+def lead_figures(overrides=None):
+    figures = {(name, corner): 1.0 for name, corner in hand_check.LEAD_FIGURES}
+    figures.update(overrides or {})
+    return lambda name, corner: figures[(name, corner)]
+
+
+def test_least_leads_within_the_lead_pass():
+    lines, good = hand_check.judge_lead(lead_figures(), lead_ns=3.5)
+    assert good and len(lines) == 6
+
+
+@pytest.mark.parametrize("key", [("tail_lead.least_lead_ns", "tt"), ("tail_lead.least_lead_e2_ns", "ss_temp_-40")])
+def test_least_lead_just_past_the_lead_fails(key):
+    lines, good = hand_check.judge_lead(lead_figures({key: 3.501}), lead_ns=3.5)
+    assert not good
+    assert [line for line in lines if line.startswith("FAIL")] == [
+        f"FAIL {key[0]} at {key[1]}: 3.501 ns, past the characterisation lead of 3.5 ns"]
+
+
+def test_least_lead_missing_from_the_post_log_fails(tmp_path):
+    values = write_run(tmp_path)
+    with pytest.raises(hand_check.HandError, match="0 lines for least_lead_ns"):
+        hand_check.judge_lead(hand_check.Measured(values))

@@ -124,6 +124,46 @@ def test_search_bounds_the_push_out(tmp_path, monkeypatch):
     assert plan.search("hold", 0) == pytest.approx(0.05, abs=1e-3)
 
 
+@pytest.mark.parametrize("push, found", [(0.101, 1.5), (0.099, None)])
+def test_tail_search_bounds_the_push_out_at_ten_percent(tmp_path, monkeypatch, push, found):
+    # stored at every lead, pushed out by push of its delay below 1.5 ns
+    plan = sense_plan(tmp_path)
+    stub_search(plan, monkeypatch, -1.0, push=lambda gap, boundary: 0.4 * push if gap < 1.5 else 0.0)
+    step = (sense.TAIL_SPAN_NS[1] - sense.TAIL_SPAN_NS[0]) / 2 ** sense.SEARCH_STEPS
+    if found is None:
+        with pytest.raises(sense.SenseError, match="holds even at 0 ns"):
+            plan.tail_search(1)
+    else:
+        assert found <= plan.tail_search(1) <= found + step
+
+
+def test_tail_search_that_never_stores_fails(tmp_path, monkeypatch):
+    plan = sense_plan(tmp_path)
+    stub_search(plan, monkeypatch, 7.0)
+    with pytest.raises(sense.SenseError, match="TAIL lead with PHI=0 fails even at 6 ns"):
+        plan.tail_search(0)
+
+
+def test_lead_run_raises_e_b_the_lead_before_e_falls(tmp_path):
+    plan = sense_plan(tmp_path)
+    run = plan.lead_run(1, 1.25, "probe")
+    rise = re.search(r"^ve_b e_b 0 pwl\(0n 0 (\S+)n 0 (\S+)n 1\.2\)$", run.deck, re.M)
+    fall = re.search(r"^ve e 0 pwl\(0n 1\.2 (\S+)n 1\.2 (\S+)n 0\)$", run.deck, re.M)
+    assert rise and fall
+    middle = lambda match: (float(match.group(1)) + float(match.group(2))) / 2
+    assert middle(fall) - middle(rise) == pytest.approx(1.25, abs=1e-5)
+
+
+def test_edge_runs_raise_e_b_at_the_tail_lead(tmp_path):
+    plan = sense_plan(tmp_path)
+    run = plan.edge_run(1, 0.15, 2.0, "probe")
+    rise = re.search(r"^ve_b e_b 0 pwl\(0n 0 (\S+)n 0 (\S+)n 1\.2\)$", run.deck, re.M)
+    fall = re.search(r"^ve e 0 pwl\(0n 1\.2 (\S+)n 1\.2 (\S+)n 0 ", run.deck, re.M)
+    assert rise and fall
+    middle = lambda match: (float(match.group(1)) + float(match.group(2))) / 2
+    assert middle(fall) - middle(rise) == pytest.approx(sense.TAIL_LEAD_NS, abs=1e-5)
+
+
 def test_search_that_never_stores_fails(tmp_path, monkeypatch):
     plan = sense_plan(tmp_path)
     stub_search(plan, monkeypatch, 1.0)
@@ -201,10 +241,12 @@ def sense_cell():
     arc = {"from": "E", "to": "Q", "sense": "positive_unate", "cell_rise": table, "cell_fall": table,
            "rise_transition": table, "fall_transition": table}
     return {"functions": dict(sense.FUNCTIONS), "area_um2": 120.0, "cell_leakage_nw": 1.0, "leakage_nw": {},
-            "pins": {"PHI": ["INPUT", "SIGNAL"], "E": ["INPUT", "SIGNAL"], "Q": ["OUTPUT", "SIGNAL"]},
+            "pins": {"PHI": ["INPUT", "SIGNAL"], "E": ["INPUT", "SIGNAL"], "E_B": ["INPUT", "SIGNAL"],
+                     "Q": ["OUTPUT", "SIGNAL"]},
             "capacitance_pf": {}, "input_energy": [], "arcs": [arc],
             "constraints": [{"pin": "PHI", "related": "E", "type": "setup_falling", "rise_ns": 0.2, "fall_ns": 0.18},
-                            {"pin": "PHI", "related": "E", "type": "hold_falling", "rise_ns": 0.05, "fall_ns": 0.07}],
+                            {"pin": "PHI", "related": "E", "type": "hold_falling", "rise_ns": 0.05, "fall_ns": 0.07},
+                            {"pin": "E_B", "related": "E", "type": "setup_falling", "rise_ns": 1.4, "fall_ns": None}],
             "statetable": {"inputs": sense.STATETABLE_INPUTS, "nodes": sense.STATETABLE_NODES,
                            "table": list(sense.STATETABLE)}}
 
@@ -217,13 +259,18 @@ def test_liberty_statetable_and_constraints_read_back():
     assert [row.strip() for row in table.attributes["table"].replace("\\", "").split(",")] == list(sense.STATETABLE)
     kinds = {timing.attributes["timing_type"] for timing in cell.one("pin", "PHI").all("timing")}
     assert kinds == {"setup_falling", "hold_falling"}
+    tail = cell.one("pin", "E_B").one("timing")
+    assert tail.attributes["timing_type"] == "setup_falling"
+    assert tail.all("rise_constraint") and not tail.all("fall_constraint")
 
 
 def test_verilog_takes_the_larger_constraint_and_stores_on_e_falling():
     text = "\n".join(liberty.cell_lines("sttl_sense_x1", sense_cell(), {"slews_ns": [0.02, 0.15], "loads_pf": [0.002, 0.008]}))
     library = liberty.read_text(f"library (probe) {{\n{text}\n}}")
-    assert verilog.constraints(library, "sttl_sense_x1") == {("setup", "PHI"): 0.2, ("hold", "PHI"): 0.07}
-    lines = verilog.sense_lines({("E", "Q"): (0.1, 0.4)}, {("setup", "PHI"): 0.2, ("hold", "PHI"): 0.07})
+    found = verilog.constraints(library, "sttl_sense_x1")
+    assert found == {("setup", "PHI"): 0.2, ("hold", "PHI"): 0.07, ("setup", "posedge E_B"): 1.4}
+    lines = verilog.sense_lines({("E", "Q"): (0.1, 0.4)}, found)
     assert "    $setup(PHI, negedge E, 0.200);" in lines
+    assert "    $setup(posedge E_B, negedge E, 1.400);" in lines
     assert "    $hold(negedge E, PHI, 0.070);" in lines
     assert "      stored   = PHI;" in lines

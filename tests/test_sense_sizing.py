@@ -3,6 +3,7 @@
 # ============================================================================
 
 import csv
+import re
 import shutil
 import sys
 
@@ -16,6 +17,7 @@ import sense_sizing  # noqa: E402
 import sense_sizing_check  # noqa: E402
 import sense_sizing_report  # noqa: E402
 import sense_sizing_sweep  # noqa: E402
+from udtally.characterise import sense  # noqa: E402
 from udtally.characterise.corners import corner  # noqa: E402
 
 RUN = CASES / "sense_sizing" / "run"
@@ -261,6 +263,13 @@ def test_decision_at_the_window_edges_in_both_orders(order):
         "window edges at tt: 22 mV with PHI above TH decides in 613.8 ps at 600 mV, 545.5 ps at 1050 mV"
 
 
+def test_window_edges_at_ss_read_the_ss_rows():
+    table = window_table([(600, 613.75), (1050, 545.53)])
+    table.append({"corner": "ss", "higher": "phi", "difference_mv": 22, "common_mode_mv": 1050, "decision_ps": "1335.58"})
+    assert sense_sizing_report.window_edges(table, "ss") == {600: 998.0, 1050: 1335.58}
+    assert sense_sizing_report.WINDOW_CORNERS == ("tt", "ss")
+
+
 @pytest.mark.parametrize("values, message", [
     ([(600, 613.75)], "no decision of phi22 at 1050 mV"),
     ([(600, 613.75), (1050, 545.53), (600, 600.0)], "two rows of phi22 at 600 mV"),
@@ -304,12 +313,18 @@ def test_missing_or_unequal_device_fails():
         sense_sizing_sweep.cdl_sizes(unequal)
 
 
+def test_sizing_lead_is_the_characterisation_lead():
+    text = (ROOT / "benches/sense_sizing.sp").read_text()
+    found = re.findall(r"^\.param lead\s*=\s*(\S+)n$", text, re.M)
+    assert [float(value) for value in found] == [sense.TAIL_LEAD_NS]
+
+
 def test_sweep_deck_grid_and_parameters(tmp_path):
     deck = sense_sizing_sweep.bench_deck(corner("tt"), tmp_path / "gate.cdl", parameters={"lead": "20n"})
     assert deck.startswith("* sense_sizing ")
     assert "set modes = ( 600 800 950 1050 )" in deck
     assert "set senses = ( phi )" in deck and "set signs = ( 1 )" in deck
-    assert ".param lead = 20n" in deck and ".param lead    = 2n" not in deck
+    assert ".param lead = 20n" in deck and ".param lead    = 3.5n" not in deck
     assert f".include {tmp_path / 'gate.cdl'}" in deck
 
 

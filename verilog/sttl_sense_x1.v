@@ -37,6 +37,7 @@ module sttl_sense_x1 (PHI, TH, E, E_B, Q, Q_B, S, T, VDD, VSS);
     $hold(negedge E, TH, 0.033);
     $setup(PHI, negedge E, 0.289);
     $setup(TH, negedge E, 0.289);
+    $setup(posedge E_B, negedge E, 1.348);
   endspecify
 endmodule
 `endcelldefine

@@ -156,10 +156,11 @@ def cell_lines(name, cell, summary):
                 if item["pin"] == pin:
                     lines += ["      timing () {",
                               f'        related_pin : "{item["related"]}" ;',
-                              f"        timing_type : {item['type']} ;",
-                              f'        rise_constraint (scalar) {{ values ("{number(item["rise_ns"])}") ; }}',
-                              f'        fall_constraint (scalar) {{ values ("{number(item["fall_ns"])}") ; }}',
-                              "      }"]
+                              f"        timing_type : {item['type']} ;"]
+                    for edge in ("rise", "fall"):
+                        if item[f"{edge}_ns"] is not None:
+                            lines.append(f'        {edge}_constraint (scalar) {{ values ("{number(item[f"{edge}_ns"])}") ; }}')
+                    lines.append("      }")
             for item in cell["input_energy"]:
                 if item["pin"] == pin:
                     lines += ["      internal_power () {",

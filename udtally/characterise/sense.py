@@ -23,12 +23,16 @@ HALF_SWING         = 0.011
 # S, the common source, is left to the cell as in the macro; T is held.
 OPEN_PINS          = ("S",)
 
-# The tail is on (E_B high) for LEAD_NS before E falls, as the TAIL step of
-# the macro gives it.
+# E_B rises from 0 at QUIET_NS and E falls TAIL_LEAD_NS later, as the TAIL
+# and RESET steps of the macro give it. The lead is the largest that the
+# tail_lead bench asks for, at E1 or E2 and at any of its corners, rounded
+# up; hand_check holds it there.
 # E stays low for SETTLE_NS, because the diode loads settle slowly at ss and
 # the precharge delay moves by 8 % when E rises after 3 ns. A decision with
 # the data at a setup or hold limit is judged DECIDE_NS after the later edge.
-LEAD_NS            = 0.5
+QUIET_NS           = 0.2
+TAIL_LEAD_NS       = 3.5
+LEAD_NS            = QUIET_NS + TAIL_LEAD_NS
 SETTLE_NS          = 5.0
 DECIDE_NS          = 4.0
 MARGIN_NS          = 0.1
@@ -36,11 +40,14 @@ MAX_STEP_PS        = 5.0
 
 # Setup and hold are taken at the slew that signoff gives the edges which
 # lead up to a measurement, at the lightest load. Each bounds a push-out of
-# the decision by PUSH_OUT of its delay with the data far from the edge.
+# the decision by PUSH_OUT of its delay with the data far from the edge; the
+# setup of E_B to E falling bounds it against a tail that rose TAIL_SPAN_NS
+# before E fell.
 CONSTRAINT_SLEW_NS = 0.05
 PUSH_OUT           = 0.10
 SEARCH_STEPS       = 9
 SEARCH_SPAN_NS     = (-0.2, 0.6)
+TAIL_SPAN_NS       = (0.0, 6.0)
 
 # ----------------------------------------------------------------------------
 # Liberty view
@@ -114,6 +121,10 @@ class Deck:
     def source(self, pin, text):
         self.lines.append(f"v{node(pin)} {node(pin)} 0 {text}")
 
+    def tail(self, vdd, rise_at):
+        """E_B rising from 0 with its middle at rise_at ns, at the constraint slew."""
+        self.source("E_B", f"pwl({pwl(0.0, [(rise_at, vdd, CONSTRAINT_SLEW_NS)])})")
+
     def measure(self, name, text):
         self.measures.append(name)
         self.lines.append(f".meas tran {name} {text}")
@@ -173,7 +184,7 @@ class SensePlan:
                     load, windows["rise"][1] + MARGIN_NS)
         deck.source("PHI", f"{input_volts(self.corner, phi):.6g}")
         deck.source("TH", f"{input_volts(self.corner, 1 - phi):.6g}")
-        deck.source("E_B", f"{vdd:.6g}")
+        deck.tail(vdd, fall_at - TAIL_LEAD_NS)
         deck.source("E", f"pwl({pwl(vdd, [(fall_at, 0.0, slew), (rise_at, vdd, slew)])})")
         middle, lower, upper = (vdd * share for share in (DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER))
         for edge, (opens, closes) in windows.items():
@@ -227,7 +238,7 @@ class SensePlan:
         phi_before = 1 - phi_after
         deck = Deck(self.cell, self.corner, f"{kind}, PHI to {phi_after} {gap_ns * 1000:.1f} ps from E falling",
                     self.loads[0], stop)
-        deck.source("E_B", f"{vdd:.6g}")
+        deck.tail(vdd, fall_at - TAIL_LEAD_NS)
         deck.source("E", f"pwl({pwl(vdd, [(fall_at, 0.0, slew)])})")
         for pin, before in (("PHI", phi_before), ("TH", phi_after)):
             deck.source(pin, f"pwl({pwl(input_volts(self.corner, before), [(swap_at, input_volts(self.corner, 1 - before), slew)])})")
@@ -252,19 +263,34 @@ class SensePlan:
         delay = values["delay"]
         return right and glitch < 0.5 and delay is not None, None if delay is None else delay * 1e9
 
-    def search(self, kind, phi_after):
-        """Least gap in ns at which the gate stores the wanted level, pushed out by at most PUSH_OUT."""
-        low, high = SEARCH_SPAN_NS
-        count = 0
+    def lead_run(self, phi, lead_ns, tag):
+        """E_B rises lead ns before E falls, PHI held at phi: the TAIL lead of one decision."""
+        vdd, slew = self.corner.vdd, CONSTRAINT_SLEW_NS
+        ramp = ramp_ns(slew)
+        fall_at = QUIET_NS + ramp + lead_ns
+        stop = fall_at + ramp + DECIDE_NS
+        deck = Deck(self.cell, self.corner, f"E_B rises {lead_ns * 1000:.1f} ps before E falls, PHI={phi}",
+                    self.loads[0], stop)
+        deck.tail(vdd, fall_at - lead_ns)
+        deck.source("E", f"pwl({pwl(vdd, [(fall_at, 0.0, slew)])})")
+        deck.source("PHI", f"{input_volts(self.corner, phi):.6g}")
+        deck.source("TH", f"{input_volts(self.corner, 1 - phi):.6g}")
+        falling, standing = decision(phi)
+        opens, closes = fall_at - ramp / 2 - MARGIN_NS, stop - MARGIN_NS
+        middle = vdd * DELAY_THRESHOLD
+        deck.crossing("delay", "E", "fall", falling, "fall", opens, (middle, middle))
+        deck.measure("falling_end", f"find v({node(falling)}) at={closes:.6g}n")
+        deck.measure("standing_end", f"find v({node(standing)}) at={closes:.6g}n")
+        deck.measure("standing_least", f"min v({node(standing)}) from={opens:.6g}n to={closes:.6g}n")
+        return Run(f"{self.name} at {self.corner.name}, TAIL lead with PHI={phi} at {lead_ns * 1000:.1f} ps",
+                   self.folder / tag, deck.text(), deck.measures, optional=("delay",))
 
-        def attempt(gap):
-            nonlocal count
-            count += 1
-            return self.stored(execute(self.swap_run(kind, phi_after, gap, f"{kind}.phi{phi_after}.{count:02d}")))
-
+    def bounded_search(self, attempt, span, what):
+        """Least gap in ns within span at which attempt stores the wanted level, pushed out by at most PUSH_OUT."""
+        low, high = span
         settled, reference = attempt(high)
         if not settled:
-            raise SenseError(f"{self.name} at {self.corner.name}: {kind} of PHI to {phi_after} fails even at {high:g} ns")
+            raise SenseError(f"{self.name} at {self.corner.name}: {what} fails even at {high:g} ns")
         limit = reference * (1 + PUSH_OUT)
 
         def passes(gap):
@@ -272,7 +298,7 @@ class SensePlan:
             return ok and delay <= limit
 
         if passes(low):
-            raise SenseError(f"{self.name} at {self.corner.name}: {kind} of PHI to {phi_after} holds even at {low:g} ns")
+            raise SenseError(f"{self.name} at {self.corner.name}: {what} holds even at {low:g} ns")
         for _ in range(SEARCH_STEPS):
             middle = (low + high) / 2
             if passes(middle):
@@ -280,6 +306,28 @@ class SensePlan:
             else:
                 low = middle
         return high
+
+    def search(self, kind, phi_after):
+        """Setup or hold of PHI to phi_after against E falling, in ns."""
+        count = 0
+
+        def attempt(gap):
+            nonlocal count
+            count += 1
+            return self.stored(execute(self.swap_run(kind, phi_after, gap, f"{kind}.phi{phi_after}.{count:02d}")))
+
+        return self.bounded_search(attempt, SEARCH_SPAN_NS, f"{kind} of PHI to {phi_after}")
+
+    def tail_search(self, phi):
+        """Least time in ns from E_B rising to E falling that keeps the decision of PHI=phi within PUSH_OUT."""
+        count = 0
+
+        def attempt(lead):
+            nonlocal count
+            count += 1
+            return self.stored(execute(self.lead_run(phi, lead, f"tail.phi{phi}.{count:02d}")))
+
+        return self.bounded_search(attempt, TAIL_SPAN_NS, f"the TAIL lead with PHI={phi}")
 
     # ------------------------------------------------------------------------
     # Input charge: PHI and TH swap in each legal enable state
@@ -396,10 +444,15 @@ class SensePlan:
         yield self.leakage_run()
 
     def constraints_search(self, jobs):
-        """Setup and hold of PHI (TH swaps with it) to E falling, both levels, in ns."""
-        keys = [(kind, phi) for kind in ("setup", "hold") for phi in (1, 0)]
+        """Setup and hold of PHI (TH swaps with it) to E falling, both levels, and the TAIL lead, in ns."""
+        keys = [(kind, phi) for kind in ("setup", "hold") for phi in (1, 0)] + [("tail", 1), ("tail", 0)]
+
+        def find(key):
+            kind, phi = key
+            return self.tail_search(phi) if kind == "tail" else self.search(kind, phi)
+
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            found = list(pool.map(lambda key: self.search(*key), keys))
+            found = list(pool.map(find, keys))
         self.constraints = dict(zip(keys, found))
         return self.constraints
 
@@ -429,6 +482,11 @@ class SensePlan:
                 fall = self.constraints[kind, 0 if pin == "PHI" else 1]
                 figures["constraints"].append({"pin": pin, "related": "E", "type": f"{kind}_falling",
                                                "rise_ns": rise, "fall_ns": fall})
+
+        # E_B rising before E falls, whichever level PHI stores
+        lead = max(self.constraints["tail", 1], self.constraints["tail", 0])
+        figures["constraints"].append({"pin": "E_B", "related": "E", "type": "setup_falling", "rise_ns": lead,
+                                       "fall_ns": None})
 
         # pin capacitance, charge over swing; the Liberty takes the mean of the
         # enable states and the summary keeps each state for the decision budget

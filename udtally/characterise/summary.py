@@ -33,7 +33,8 @@ from pathlib import Path
 #   input_capacitance_pf {enable state: PHI and TH charge over swing} of a sense
 #                        gate, whose Liberty capacitance is the mean of these
 #   constraints          list of {pin, related, type, rise_ns, fall_ns} of a
-#                        sense gate: setup_falling and hold_falling to E
+#                        sense gate: setup_falling and hold_falling to E; an
+#                        edge that is not constrained is null (E_B falling)
 #   statetable           {inputs, nodes, table} of a sense gate
 #   leakage_nw           {Liberty condition of an input state: leakage}; a cell
 #                        without logic gives its legal states alone

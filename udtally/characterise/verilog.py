@@ -61,15 +61,26 @@ def path_delays(library, name, point=MIDDLE_POINT):
 
 
 def constraints(library, name):
-    """{(kind, pin): ns} of the scalar setup_falling and hold_falling groups, the larger of rise and fall."""
+    """{(kind, pin): ns} of the scalar setup_falling and hold_falling groups, the larger of rise and fall.
+
+    A pin constrained on one edge alone is named with that edge (posedge E_B).
+    """
     found = {}
     for pin in library.one("cell", name).all("pin"):
         for timing in pin.all("timing"):
             kind = timing.attributes.get("timing_type", "")
             if kind not in ("setup_falling", "hold_falling"):
                 continue
-            values = [values_of(timing.one(group))[0][0] for group in ("rise_constraint", "fall_constraint")]
-            found[kind.split("_")[0], pin.names[0]] = max(values)
+            groups = {edge: timing.all(f"{edge}_constraint") for edge in ("rise", "fall")}
+            if not any(groups.values()):
+                raise VerilogError(f"{name}/{pin.names[0]}: {kind} has no rise_constraint or fall_constraint")
+            values = [values_of(group[0])[0][0] for group in groups.values() if group]
+            text = pin.names[0]
+            if not groups["fall"]:
+                text = f"posedge {text}"
+            elif not groups["rise"]:
+                text = f"negedge {text}"
+            found[kind.split("_")[0], text] = max(values)
     return found
 
 

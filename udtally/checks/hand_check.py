@@ -13,6 +13,7 @@ from pathlib import Path
 from typing import Callable
 
 from udtally.cells import cw_unit, cw_unit_row4, cw_unit_row4_narrow, fn_reset, t_bias, tap_bias
+from udtally.characterise import sense
 
 # ----------------------------------------------------------------------------
 # Process figures, SG13G2 process specification, sections 2.1, 2.2, 2.8, 2.12 and 2.16
@@ -67,6 +68,13 @@ GATE_CURRENT_N = 1.748 / 20       # nA/um2, sg13_lv_nmos, gate at 0.9 V
 GATE_CURRENT_P = 0.4927 / 20      # nA/um2, sg13_lv_pmos, source and drain at 0.9 V, well at 1.2 V
 
 # ----------------------------------------------------------------------------
+# TAIL lead, benches/tail_lead.sp at tt
+# ----------------------------------------------------------------------------
+
+TAIL_DECK      = ROOT / "benches/tail_lead.sp"
+TAIL_DUMMIES   = 4
+
+# ----------------------------------------------------------------------------
 # Node of the decision budget at tt
 # ----------------------------------------------------------------------------
 
@@ -80,7 +88,6 @@ TAIL_ON_STATE  = "E & E_B, PHI alone"
 
 VALUES = "build/signoff/udtally/spec/values.csv"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-CNODE  = re.compile(r"^\s*\.param\s+cnode\s*=\s*(\S+?)f\s*$", re.I | re.M)
 
 
 class HandError(Exception):
@@ -100,15 +107,21 @@ def single_number(path, name, found):
     return value
 
 
-def deck_node_ff(path):
-    """The floating node of a bench deck in fF, the reset switch's own excluded."""
+def deck_capacitance_ff(path, name):
+    """A capacitance parameter of a bench deck in fF."""
     path = Path(path)
     if not path.is_file():
         raise HandError(f"{path}: no bench deck")
-    value = single_number(path, ".param cnode = ...f", CNODE.findall(path.read_text()))
+    pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+?)f\s*$", re.I | re.M)
+    value = single_number(path, f".param {name} = ...f", pattern.findall(path.read_text()))
     if value <= 0:
-        raise HandError(f"{path}: cnode of {value:g} fF is no capacitance")
+        raise HandError(f"{path}: {name} of {value:g} fF is no capacitance")
     return value
+
+
+def deck_node_ff(path):
+    """The floating node of a bench deck in fF, the reset switch's own excluded."""
+    return deck_capacitance_ff(path, "cnode")
 
 
 def input_capacitance_ff(path, state=TAIL_ON_STATE, cell="sttl_sense_x1"):
@@ -282,6 +295,21 @@ def powerup_us(measured):
     return constant_us * math.log(T_RATIO * VDD_SS / SETTLED_V)
 
 
+def tail_residual_mv(measured):
+    """PHI - TH after release from the dummies' charge still to come, at the hand comparison's lead.
+
+    Each dummy takes the gate capacitance of a live input with the tails on
+    times the fall of S still to come; the TH node holds the deck's tiles and
+    wiring, five inputs and the open switch. The live inputs on PHI and TH
+    draw alike.
+    """
+    to_come = measured("tail_lead.hand_s_open_mv", "tt") - measured("tail_lead.hand_s_last_mv", "tt")
+    input_ff = input_capacitance_ff(SUMMARY_TT)
+    node_ff = (deck_capacitance_ff(TAIL_DECK, "ctiles") + NODE_INPUTS * input_ff
+               + measured("fn_reset_dc.node_ff", "tt"))
+    return TAIL_DUMMIES * input_ff * to_come / node_ff
+
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
@@ -322,6 +350,9 @@ CHECKS = {
     "budget:unit u at tt":
         Check("tt", budget_unit_mv, 0.97, 1.03,
               "the study scales the kit model and the bench figures, the hand figure reads the extracted tile"),
+    "tail_lead.hand_last_mv":
+        Check("tt", tail_residual_mv, 0.7, 1.1,
+              "a live input's load with the tails on stands in for a dummy's gate capacitance"),
     "t_source_resistance":
         Check("tt", source_resistance_kohm, 0.95, 1.05,
               "the kit model's width is 12 nm over the drawn one, against 6 nm in DWRPPD"),
@@ -393,12 +424,35 @@ def judge(measured, checks=CHECKS):
     return lines, good
 
 
+# Every least lead of the tail_lead bench must lie within the lead at which
+# the sense gate's Liberty is characterised.
+LEAD_FIGURES = [(f"tail_lead.{figure}", corner) for figure in ("least_lead_ns", "least_lead_e2_ns")
+                for corner in ("tt", "ss_temp_125", "ss_temp_-40")]
+
+
+def judge_lead(measured, lead_ns=None, figures=LEAD_FIGURES):
+    """Lines of the comparison of each least lead with the characterisation lead, and whether all lie within."""
+    lead_ns = sense.TAIL_LEAD_NS if lead_ns is None else lead_ns
+    lines, good = [], True
+    for name, corner in figures:
+        value = measured(name, corner)
+        inside = value <= lead_ns
+        good = good and inside
+        verdict = "pass" if inside else "FAIL"
+        place = "within" if inside else "past"
+        lines.append(f"{verdict} {name} at {corner}: {value:.4g} ns, {place} the characterisation lead of {lead_ns:g} ns")
+    return lines, good
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare bench figures with hand calculations.")
     parser.add_argument("--values", default=VALUES)
     options = parser.parse_args(argv)
     try:
-        lines, good = judge(Measured(options.values))
+        measured = Measured(options.values)
+        lines, good = judge(measured)
+        leads, within = judge_lead(measured)
+        lines, good = lines + leads, good and within
     except HandError as error:
         print(f"hand check: ERROR {error}")
         return 1

@@ -277,8 +277,8 @@ def read_liberty_summary(path, cell, corner):
             "leakage":     {state: number(value, f"{path}: {cell} {state}")
                             for state, value in data["leakage_nw"].items()},
             "constraints": {(item["pin"], item["related"], item["type"]):
-                            (number(item["rise_ns"], f"{path}: {cell} {item['pin']}"),
-                             number(item["fall_ns"], f"{path}: {cell} {item['pin']}"))
+                            tuple(None if item[edge] is None else number(item[edge], f"{path}: {cell} {item['pin']}")
+                                  for edge in ("rise_ns", "fall_ns"))
                             for item in data.get("constraints", [])},
         }
     except json.JSONDecodeError as failure:
@@ -309,11 +309,12 @@ def liberty_figures(cell, inputs, corners=CORNERS):
 def run_commit(root=ROOT, out="doc/cells"):
     """Short commit of the checkout, with -dirty when tracked files have changed.
 
-    The datasheets themselves are left out, so that writing one does not make
-    the next one of the same run dirty.
+    The datasheets themselves and the TAIL lead tables, which make datasheets
+    writes from the same signoff run just before, are left out, so that
+    writing one does not make the next one of the same run dirty.
     """
     try:
-        return provenance.run_commit(root, (f"{out}/*.rst", f"{out}/*.png"))
+        return provenance.run_commit(root, (f"{out}/*.rst", f"{out}/*.png", f"{out}/src/*.tail_*.csv"))
     except provenance.ProvenanceError as failure:
         raise DatasheetError(str(failure)) from None
 
@@ -410,13 +411,14 @@ def constraint_lines(summaries):
     if not first["constraints"]:
         return []
     lines = paragraphs("The setup and hold times of the inputs to the falling edge of the clock pin, at an edge "
-                       "slew of 50 ps, are given in the following table.")
+                       "slew of 50 ps, are given in the following table. An edge that is not constrained reads none.")
     rows = []
     for key in first["constraints"]:
         pin, related, kind = key
         values = [summary["constraints"][key] for summary in summaries.values()]
         rows.append([pin, related, kind.replace("_", " "),
-                     *(f"{figure(1000 * rise, 3)} / {figure(1000 * fall, 3)}" for rise, fall in values)])
+                     *(" / ".join("none" if edge is None else figure(1000 * edge, 3) for edge in pair)
+                       for pair in values)])
     return lines + list_table(["Pin", "Related", "Constraint",
                                *(f"{corner} rise / fall (ps)" for corner in summaries)], rows)
 
