@@ -57,8 +57,9 @@ The project's own checks run in `make test` next to `signoff`.
 | `make check-template` | every generated row cell against the row template |
 | `make check-magic` | Magic's full DRC of the kit (`drc(full)`) on the unit tile and its test rows, where any marker fails (`udtally/checks/magic_drc.py`, `flow/magic_drc.tcl`); the kit's KLayout deck in `signoff` stays the reference |
 | `make check-pins` | every signal pin of every row cell has an access point in OpenROAD's pin access, on the tracks of the row template and the kit's technology LEF (`udtally/checks/pin_access.py`) |
-| `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification and the kit's model cards, each in a stated band, and the unit of the committed decision budget against VDD·Cu/Ctot from the extracted tile (`udtally/checks/hand_check.py`) |
+| `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification and the kit's model cards, each in a stated band, the unit of the committed decision budget against VDD·Cu/Ctot from the extracted tile, and every least lead of the tail_lead bench against the TAIL lead of the sense gate's characterisation (`udtally/checks/hand_check.py`) |
 | `make characterise` | ends with `udtally/checks/hand_delay.py`, a hand-written delay deck of sttl_engen against the tt Liberty |
+| `make check-tail` | the setup of E_B to E in the sense gate's Liberty, which `signoff` notes as not simulated: at each corner the extracted gate must decide within 10 % of its settled delay with E_B risen at the setup, and miss that 30 % short of it (`udtally/checks/tail_setup.py`) |
 
 The sizing of the sense gate is run by hand and is not part of `make test`. Each target writes a generated table that names its commit and netlist in its first lines.
 
@@ -78,7 +79,7 @@ Each built cell has a one-page datasheet, `doc/cells/NAME.rst` with its layout p
 | bench figures (cells without logic) | `build/signoff/udtally/spec/values.csv` of the last `signoff run signoff/udtally.toml`, limits from `signoff/` |
 | Liberty figures (logic cells) | `build/lib/udtally_tt.json` and `udtally_ss.json`, written by `python3 -m udtally.characterise` |
 
-A description may also list `[[tables]]`: generated CSV tables (the sizing, candidate, Monte Carlo and budget tables of the sense gate), each shown as a section with its provenance lines, optionally with some rows and columns only, and with a picture beside it.
+A description may also list `[[tables]]`: generated CSV tables (the sizing, candidate, Monte Carlo, budget and TAIL lead tables of the sense gate), each shown as a section with its provenance lines, optionally with some rows and columns only, and with a picture beside it. The two TAIL lead tables are written by `python3 -m udtally.studies.tail_table` from the post logs of the tail_lead bench, which `make datasheets` runs before the datasheets.
 
 Each datasheet names the command and the commit of the checkout that made its figures, with `-dirty` when tracked files other than the datasheets had changed. The generator cannot tell how old `values.csv` is, so `make datasheets` runs `signoff run` on the same checkout first, and the generator alone must only follow such a run.
 
