@@ -102,15 +102,15 @@ def figures(folder):
 
     first, second = column("first_mv"), column("second_mv")
     lead = least_lead(leads, first)
-    settled = values[f"lead{max(leads)}_delay_ps"]
+    end = values[f"lead{max(leads)}_delay_ps"]
     delay = at_lead(leads, column("delay_ps"), lead)
     result = {
         "least_lead_ns":    lead / 1000,
         "least_lead_e2_ns": least_lead(leads, second) / 1000,
         "e2_at_lead_mv":    abs(at_lead(leads, second, lead)),
         "delay_ps":         delay,
-        "settled_delay_ps": settled,
-        "delay_push_pct":   100 * (delay / settled - 1),
+        "end_delay_ps":     end,
+        "delay_push_pct":   100 * (delay / end - 1),
         "hand_s_tail_mv":   values[f"lead{HAND_LEAD_PS}_s_tail_mv"],
         "hand_s_open_mv":   values[f"lead{HAND_LEAD_PS}_s_open_mv"],
         "hand_s_last_mv":   values[f"lead{HAND_LEAD_PS}_s_last_mv"],

@@ -136,7 +136,7 @@ Revision 4 closes the decision budget with the loads measured on the built cells
      - The first-layer decision was taken from the bare gate. A gate with four dummies on S, released 0.35 ns (tt) and 0.9 ns (ss) after TAIL, took 0.50 ns and 0.92 ns longer, and DONE passes through a sttl_engen and a sttl_join3 of 0.3 ns and 0.42 ns. With the lead of R17 the sum is 3.5 to 3.9 ns at tt and 5.5 to 6.6 ns at ss.
      - moderate
      - E falling to DONE is held to 4 ns at tt and 7 ns at ss.
-     - Pending: pop73_timing, whose row in signoff/pending carries these targets. ``make sizing`` gives the decision of the extracted gate at the two edges of the common-mode window: at tt, 22 mV decides in 614 ps at 0.6 V and 546 ps at 1.05 V (doc/cells/src/sttl_sense_x1.sizing.csv, commit fd861c7), with the tail settled.
+     - Pending: pop73_timing, whose row in signoff/pending carries these targets. ``make sizing`` gives the decision of the extracted gate, with E_B risen 3.5 ns before E falls and no dummies on S, at the two edges of the common-mode window: 22 mV decides in 586 ps at 0.6 V and 540 ps at 1.05 V at tt, and in 974 ps and 1192 ps at ss (sizing table of the sense gate, commit f86a8ad). With four dummies on S, released at the least E1 lead of the tail_lead bench, the gate decides 22 mV at T in 523 ps at tt and 1522 ps at ss, against 390 ps and 767 ps with a 4 ns lead.
    * - R19
      - Near its offset the gate holds Q and Q_B both low for about 0.5 ns. At S = 4, ss, with g4 at its offset, the NAND of sttl_engen reads both-low as done and E2 is released on half-moved thresholds, so the count is 111. In the second layer both-low forces the NAND latch of sttl_obuf to Y = 1 and raises DONE.
      - serious

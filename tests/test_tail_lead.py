@@ -43,7 +43,7 @@ def test_figures_of_the_typical_run():
     share = math.log(3.4335 / 2) / math.log(3.4335 / 1.79229)
     assert figures["least_lead_ns"] == pytest.approx(1.0 + 0.5 * share, rel=1e-6)
     assert 2.0 < figures["least_lead_e2_ns"] < 2.5
-    assert figures["settled_delay_ps"] == pytest.approx(390.401)
+    assert figures["end_delay_ps"] == pytest.approx(390.401)
     assert 472.432 < figures["delay_ps"] < 774.15
     assert figures["delay_push_pct"] == pytest.approx(100 * (figures["delay_ps"] / 390.401 - 1))
     assert figures["hand_s_open_mv"] == pytest.approx(476.334)

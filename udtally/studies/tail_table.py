@@ -22,7 +22,7 @@ FOLDER    = re.compile(r"^([a-z]+)(?:_temp_(-?[\d.]+))?$")
 GRID_NAME = re.compile(r"^(e1|e2)_mv_(\d+)ps$")
 
 SUMMARY_COLUMNS = ["corner", "temp_c", "least_lead_ns", "least_lead_e2_ns", "e2_at_lead_mv", "delay_ps",
-                   "settled_delay_ps", "delay_push_pct"]
+                   "end_delay_ps", "delay_push_pct"]
 GRID_COLUMNS    = ["corner", "temp_c", "lead_ps", "e1_mv", "e2_mv"]
 
 
