@@ -131,7 +131,7 @@ Revision 4 closes the decision budget with the loads measured on the built cells
      - With the tails off, S floats to 0.87 V at tt, and TAIL draws 7.8 fC per live input and as much per dummy. An S node with three dummies has drawn 20 % of that charge 0.25 ns after TAIL, so with RESET opened 4 τ after TAIL, phi moved 11 mV against ny1 at tt and 18 to 22 mV at ss after release, while the differential at release read 2 to 4 mV.
      - serious
      - The TAIL lead is set by the settling of the most heavily loaded S node, about 2 ns at tt and 3 ns at ss, and a gate whose S settles faster is preferred. The kick residual is taken at the E1 and E2 instants.
-     - The tail_lead bench (benches/tail_lead.sp) on the extracted gate, with four dummies of the live input's size on S and on TH, nodes of the closure and switches of its size. The least lead that holds the residual to 2 mV is 1.42 ns at tt, 1.82 ns at ss and 1.47 ns at ss, -40 °C at E1 (0.15 ns after release), and 2.03 ns, 3.37 ns and 2.04 ns at E2 (2 ns after release). At the lead of revision 3, 4 τ of the switch (about 0.38 ns at tt and 0.71 ns at ss), the residual is about 16 mV at tt and 8 mV at ss at E1, and 43 mV and 33 mV at E2. The rows tail_lead_typical and tail_lead_slow hold the E1 lead to 2 ns and 3 ns, and tail_lead_second_slow, over 3 ns at ss, stands in signoff/pending. The sense gate's Liberty is taken with E_B rising 3.5 ns before E falls, and carries the setup of E_B to E. Pending: the release differential of every compared pair in pop73_timing, and the dummies as drawn in sttl_load.
+     - The tail_lead bench (benches/tail_lead.sp) on the extracted gate, with four dummies of the live input's size on S and on TH, nodes of the closure and switches of its size. The least lead that holds the residual to 2 mV is 1.42 ns at tt, 1.82 ns at ss and 1.47 ns at ss, -40 °C at E1 (0.15 ns after release), and 2.03 ns, 3.37 ns and 2.04 ns at E2 (2 ns after release), in the ``signoff run`` at commit be5045d. At the lead of revision 3, 4 τ of the switch (about 0.38 ns at tt and 0.71 ns at ss), the residual is about 16 mV at tt and 8 mV at ss at E1, and 43 mV and 33 mV at E2. The rows tail_lead_typical and tail_lead_slow hold the E1 lead to 2 ns and 3 ns, and tail_lead_second_slow, over 3 ns at ss, stands in signoff/pending. The sense gate's Liberty is taken with E_B rising 3.5 ns before E falls, and carries the setup of E_B to E. Pending: the release differential of every compared pair in pop73_timing, and the dummies as drawn in sttl_load.
    * - R18
      - The first-layer decision was taken from the bare gate. A gate with four dummies on S, released 0.35 ns (tt) and 0.9 ns (ss) after TAIL, took 0.50 ns and 0.92 ns longer, and DONE passes through a sttl_engen and a sttl_join3 of 0.3 ns and 0.42 ns. With the lead of R17 the sum is 3.5 to 3.9 ns at tt and 5.5 to 6.6 ns at ss.
      - moderate
