@@ -4,12 +4,11 @@
 
 import csv
 import re
-import shutil
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, copy_case, set_figures
 
 sys.path.insert(0, str(ROOT / "benches"))
 import post  # noqa: E402
@@ -24,19 +23,11 @@ RUN = CASES / "sense_sizing" / "run"
 
 
 def copy_run(tmp_path, name="run"):
-    folder = tmp_path / name
-    shutil.copytree(RUN, folder)
-    return folder
+    return copy_case(RUN, tmp_path, name)
 
 
 def set_values(folder, **values):
-    path = folder / sense_sizing.POINTS_FILE
-    lines = path.read_text().splitlines()
-    for name, value in values.items():
-        hits = [index for index, line in enumerate(lines) if line.split("=")[0].strip() == name]
-        assert len(hits) == 1, name
-        lines[hits[0]] = f"{name} = {value}"
-    path.write_text("\n".join(lines) + "\n")
+    set_figures(folder / sense_sizing.POINTS_FILE, **values)
 
 
 # ----------------------------------------------------------------------------

@@ -3,12 +3,11 @@
 # ============================================================================
 
 import math
-import shutil
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, copy_case, set_figures
 
 sys.path.insert(0, str(ROOT / "benches"))
 import tail_lead  # noqa: E402
@@ -18,19 +17,11 @@ RUN = CASES / "tail_lead" / "run"
 
 
 def copy_run(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(RUN, folder)
-    return folder
+    return copy_case(RUN, tmp_path)
 
 
 def set_values(folder, **values):
-    path = folder / tail_lead.POINTS_FILE
-    lines = path.read_text().splitlines()
-    for name, value in values.items():
-        hits = [index for index, line in enumerate(lines) if line.split("=")[0].strip() == name]
-        assert len(hits) == 1, name
-        lines[hits[0]] = f"{name} = {value}"
-    path.write_text("\n".join(lines) + "\n")
+    set_figures(folder / tail_lead.POINTS_FILE, **values)
 
 
 # ----------------------------------------------------------------------------
