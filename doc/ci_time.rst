@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. Each stage of ``.ci/run`` has
 2 Times
 -------
 
-The following table gives the stage times of the run on 2026-12-20 at commit 3c189bc, which builds the nine row cells cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias, tap_bias, fill_bias_1 and fill_bias_2 and the test rows cw_unit_row4 and cw_unit_row4_narrow, and characterises the nine row cells at tt and ss. The Python packages were already present on the machine, so the install stage only checked them. Nothing else ran on the machine during the run.
+The following table gives the stage times of the run on 2026-12-20 at commit be5045d, which builds the nine row cells cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias, tap_bias, fill_bias_1 and fill_bias_2 and the test rows cw_unit_row4 and cw_unit_row4_narrow, characterises the nine row cells at tt and ss, and runs the tail_lead bench of the sense gate at tt, ss and ss at -40 °C. The Python packages were already present on the machine, so the install stage only checked them. A ``make datasheets`` ran on the other six cores of the machine during the first 16 minutes of the run.
 
 .. list-table::
    :header-rows: 1
@@ -19,24 +19,26 @@ The following table gives the stage times of the run on 2026-12-20 at commit 3c1
      - Measured
    * - install
      - 6 min
-     - 3 s
+     - 4 s
    * - generate cells, route pop73
      - 6 min
      - 1 s (no routed block yet)
    * - signoff extract and characterisation
      - 12 min
-     - 362 s (extract 5 s, characterisation 357 s)
+     - 405 s (extract 5 s, characterisation 400 s)
    * - pytest and own checks
      - 4 min
-     - 324 s (pin access 294 s, pytest 26 s, Magic DRC of the tiles 4 s), over its cap
+     - 379 s (pin access 333 s, pytest 24 s, setup of E_B 17 s, Magic DRC of the tiles 5 s), over its cap
    * - signoff run, faults included
      - 30 min
-     - 618 s
+     - 1045 s
    * - whole run
      - 60 min
-     - 1310 s
+     - 1832 s (sum of the stage lines)
 
-The pytest and own checks stage is over its cap, and the overrun stands in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. On the same machine, with nothing else running, the pin access of the row cells of commit 14a2381 took 195 s and that of the cells of commit 3c189bc took 295 s, so the wider switch added about half. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. In the CI run at commit 14a2381 the same check took 89 s, so the machine also ran about twice as slow in this run as in that one, and the characterisation and ``signoff run`` stages show the same. Within ``signoff run``, DRC took 45 s, abutment 65 s, logic 265 s and arcs 249 s, run side by side on the two cores, and the four planted faults took 305 s.
+The pytest and own checks stage is over its cap, and the overrun stands in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. Within ``signoff run``, the spec check took 726 s, most of it the tail_lead bench, whose nine transients per corner take about 3.5 min at tt and 6 min at ss each on one core. DRC took 60 s, abutment 54 s, logic 497 s and arcs 495 s, run side by side on the two cores, and the four planted faults took 317 s. The characterisation grew by the bisection of the setup of E_B, 22 runs per corner.
+
+The run at commit 3c189bc, before the tail_lead bench and the setup of E_B, took 1310 s: characterisation 362 s, pytest and own checks 324 s (pin access 294 s) and ``signoff run`` 618 s, within which DRC took 45 s, abutment 65 s, logic 265 s and arcs 249 s. On the same machine, with nothing else running, the pin access of the row cells of commit 14a2381 took 195 s and that of the cells of commit 3c189bc took 295 s, so the wider switch added about half. In the CI run at commit 14a2381 the same check took 89 s, so the machine also ran about twice as slow in that run, and the characterisation and ``signoff run`` stages show the same.
 
 3 Earlier runs
 --------------
