@@ -10,6 +10,7 @@ from pathlib import Path
 
 from udtally import provenance
 from udtally.characterise.corners import CornerError, corner
+from udtally.checks.hand_check import FIGURE
 
 ROOT      = Path(__file__).resolve().parents[2]
 GENERATOR = "python3 -m udtally.studies.tail_table"
@@ -17,7 +18,6 @@ RUNS      = Path("build/signoff/udtally/spec/tail_lead")
 SUMMARY   = Path("doc/cells/src/sttl_sense_x1.tail_lead.csv")
 GRID      = Path("doc/cells/src/sttl_sense_x1.tail_grid.csv")
 
-FIGURE    = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FOLDER    = re.compile(r"^([a-z]+)(?:_temp_(-?[\d.]+))?$")
 GRID_NAME = re.compile(r"^(e1|e2)_mv_(\d+)ps$")
 
