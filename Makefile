@@ -11,11 +11,11 @@ LOGIC_CELLS  = sttl_engen sttl_join3 sttl_sense_x1
 MIM_CELLS    = cw_unit cw_unit_row4 cw_unit_row4_narrow
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
-.PHONY: all deps build extract characterise views check-template check-magic check-rules check-pins check-tail \
+.PHONY: all deps build slice extract characterise views check-template check-magic check-rules check-pins check-tail \
         pytest signoff hand-check datasheets budget \
         sizing sizing-sweep sizing-check mc test clean
 
-all: build check-template check-tail signoff hand-check
+all: build slice check-template check-tail signoff hand-check
 
 # ----------------------------------------------------------------------------
 # Views
@@ -27,6 +27,23 @@ deps:
 
 build: deps
 	@$(STAGE) $(PYTHON) -m udtally.build $(CELLS)
+
+# ----------------------------------------------------------------------------
+# Routed slice
+# ----------------------------------------------------------------------------
+
+SLICE      = build/slice
+TECH_LEF   = $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+SLICE_LEFS = build/lef/udtally_site.lef $(ROW_CELLS:%=build/lef/%.lef)
+
+slice: build
+	@$(STAGE) { $(PYTHON) -m udtally.slice --out $(SLICE) && \
+	    cd $(SLICE) && DESIGN=sttl_slice PLACED_DEF=sttl_slice_placed.def TECH_LEF=$(TECH_LEF) OUT=. \
+	        CELL_LEFS="$(SLICE_LEFS:%=$(CURDIR)/%)" \
+	        openroad -no_init -no_splash -threads 2 -exit $(CURDIR)/flow/route.tcl > route.log 2>&1 && \
+	    grep -q "^ROUTE violations 0$$" route.log && grep -q "^ROUTE done$$" route.log && cd $(CURDIR) && \
+	    $(PYTHON) flow/merge.py $(SLICE)/sttl_slice.def --lef $(SLICE_LEFS) --gds $(ROW_CELLS:%=build/gds/%.gds) \
+	        --out $(SLICE)/sttl_slice.gds; } || { tail -5 $(SLICE)/route.log; exit 1; }
 
 extract: build
 	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(ROW_CELLS)
@@ -66,13 +83,13 @@ check-tail: characterise
 pytest: deps
 	@$(STAGE) $(PYTHON) -m pytest -q tests
 
-signoff: build characterise
+signoff: build slice characterise
 	@$(STAGE) $(SIGNOFF) run signoff/udtally.toml
 
 hand-check: signoff
 	@$(STAGE) $(PYTHON) -m udtally.checks.hand_check
 
-test: build check-template check-magic check-rules check-pins check-tail pytest signoff hand-check
+test: build slice check-template check-magic check-rules check-pins check-tail pytest signoff hand-check
 
 # ----------------------------------------------------------------------------
 # Datasheets
