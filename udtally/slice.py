@@ -246,8 +246,9 @@ def straps(block):
             via = VIA_NAMES["Metal1"]
         for y in levels:
             block.vias.append((net, via, x, y))
-        block.wires.append((net, layer, x - width / 2, max(0.0, min(levels) - 0.2), x + width / 2,
-                            min(top, max(levels) + 0.2)))
+        # supply straps run the full height, so that their pins sit on them at the edge
+        low, high = (min(levels) - 0.2, max(levels) + 0.2) if net == "T" else (0.0, top)
+        block.wires.append((net, layer, x - width / 2, low, x + width / 2, high))
 
 
 def pins(block):
