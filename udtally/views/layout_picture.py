@@ -54,7 +54,7 @@ def style(layer, datatype):
     return len(ORDER), f"{layer}/{datatype}", *OTHER
 
 
-def picture(gds_path, cell_name, out_path, width):
+def picture(gds_path, cell_name, out_path, width, window=None):
     view = pya.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -83,10 +83,16 @@ def picture(gds_path, cell_name, out_path, width):
 
     # cell extent with a small margin, so the NWell overhang stays in the picture
     view.max_hier()
-    box = layout.cell(cell_name).dbbox()
-    box = box.enlarged(0.03 * box.width(), 0.03 * box.width())
+    if window:
+        box = pya.DBox(*window)
+    else:
+        box = layout.cell(cell_name).dbbox()
+        box = box.enlarged(0.03 * box.width(), 0.03 * box.width())
     height = round(width * box.height() / box.width())
     view.save_image_with_options(out_path, width, height, 1, 2, 0, box, False)
 
 
-picture(gds, cell, out, int(globals().get("width", 600)))  # noqa: F821
+# window = "x1,y1,x2,y2" in um draws that part of the cell alone
+window = globals().get("window")
+picture(gds, cell, out, int(globals().get("width", 600)),  # noqa: F821
+        [float(value) for value in window.split(",")] if window else None)

@@ -21,7 +21,7 @@ The following tools must be on the machine.
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, benches, rebuilt views and planted faults |
 | ngspice, Magic, Netgen, KLayout | called by `signoff` |
-| OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) | pin access of the row cells on the kit's technology LEF |
+| OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) | routing of the slice, and pin access of the row cells, on the kit's technology LEF |
 | IHP SG13G2 PDK under `$PDK_ROOT` | rule values, models and kit cells |
 | Python 3.11 with gdstk, klayout, matplotlib and pytest | generators, LEF writer, own checks, studies and tests |
 
@@ -35,7 +35,8 @@ The following table lists the top-level folders.
 
 | folder | contents |
 |---|---|
-| `udtally/` | rule table, row template, geometry helpers, one generator per cell, LEF writer, characteriser, datasheet generator, own checks, studies |
+| `udtally/` | rule table, row template, geometry helpers, one generator per cell, placement of routed blocks, LEF writer, characteriser, datasheet generator, own checks, studies |
+| `flow/` | OpenROAD routing script and KLayout merge of routed blocks, Magic DRC script |
 | `cells/` | CDL of every cell, written by hand in the kit's CDL convention (M, C and R lines) |
 | `lef/` | committed LEF abstracts, written by `udtally/views/lef.py` |
 | `lib/` | committed Liberty of the row cells at tt and ss, written by `udtally/characterise` |
@@ -44,6 +45,8 @@ The following table lists the top-level folders.
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
 | `doc/` | cell datasheets, Monte Carlo results, design review table, CI stage times and characterisation |
+
+`make slice` places the routed slice of section 7.1 of the architecture (`udtally/slice.py`), routes it with OpenROAD (`flow/route.tcl`) and merges the cell GDS into `build/slice/sttl_slice.gds` with KLayout (`flow/merge.py`). The placement also writes the slice's Verilog netlist and the CDL that LVS compares it with. The slice and its bench are described in `doc/slice.rst`.
 
 Generated layout goes to `build/` and is never committed. After a change to a generator, `make views` copies the rebuilt LEF into `lef/`, which `signoff` compares with the rebuilt one. `make views` also characterises the row cells again (`make characterise`) and copies the Liberty and Verilog into `lib/` and `verilog/`. The characterisation is described in `doc/characterisation.rst`.
 
