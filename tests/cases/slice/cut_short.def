@@ -1,0 +1,10 @@
+# cut_short.def   two_fillers.def cut off inside its components
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN two_fillers ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 1440 5040 ) ;
+ROW row0 udtally_site 0 0 N DO 3 BY 1 STEP 480 0 ;
+COMPONENTS 2 ;
+- fill_a fill_bias_2 + FIXED ( 0 0 ) N ;

@@ -1,0 +1,22 @@
+# no_size.lef   probe cell without a SIZE
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO probe
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN probe 0 0 ;
+  SYMMETRY X Y ;
+  SITE udtally_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.2 1 0.4 2 ;
+    END
+  END A
+END probe
+
+END LIBRARY
