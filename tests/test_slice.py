@@ -102,13 +102,8 @@ def test_broken_budget_raises(name, message):
 
 
 @pytest.mark.parametrize("name", [
-    pytest.param("budget_nan_input.csv", marks=pytest.mark.xfail(
-        strict=True, raises=ValueError,
-        reason="float() takes 'nan', which passes the sign check and then stops round() with a ValueError "
-               "that slice's main does not catch")),
-    pytest.param("budget_infinite_unit.csv", marks=pytest.mark.xfail(
-        strict=True,
-        reason="float() takes 'inf', which passes the sign check and gives 11 tiles without an error")),
+    "budget_nan_input.csv",
+    "budget_infinite_unit.csv",
 ])
 def test_figure_that_is_no_finite_number_raises(name):
     with pytest.raises(PlacementError):
@@ -147,12 +142,8 @@ def test_broken_lef_raises(name, message):
 
 
 @pytest.mark.parametrize("name", [
-    pytest.param("garbled_rect.lef", marks=pytest.mark.xfail(
-        strict=True, raises=ValueError,
-        reason="a RECT of three numbers stops the unpacking with a ValueError that names no file")),
-    pytest.param("odd_polygon.lef", marks=pytest.mark.xfail(
-        strict=True,
-        reason="zip drops the odd last number of a POLYGON, so the pin is read with a shape it does not have")),
+    "garbled_rect.lef",
+    "odd_polygon.lef",
 ])
 def test_garbled_shape_raises(name):
     with pytest.raises(PlacementError):
@@ -170,8 +161,6 @@ def test_broken_cdl_raises(name, message):
         read_ports(CASE / name)
 
 
-@pytest.mark.xfail(strict=True, reason="continuation lines of a .SUBCKT are not joined, so the ports on them "
-                                       "are dropped without an error")
 def test_continued_port_list_is_read():
     assert read_ports(CASE / "continued.cdl") == {"probe": ["A", "B", "T", "VDD", "VSS"]}
 
@@ -232,8 +221,6 @@ def test_unknown_cell_or_pin_raises():
         probe.place("engen", "sttl_engen", 0.0, 0, {})
 
 
-@pytest.mark.xfail(strict=True, reason="place checks pins against the CDL only, so a pin that the LEF lacks "
-                                       "reaches the DEF")
 def test_pin_missing_from_lef_raises():
     macros, _ = library("fill_bias_1")
     probe = Block("probe", macros, read_ports(CASE / "extra_port.cdl"))

@@ -70,12 +70,18 @@ def read_lef(path):
                 if kind == "LAYER":
                     layer = values[0]
                     continue
-                numbers = [float(value) for value in values]
-                if kind == "RECT":
+                try:
+                    numbers = [float(value) for value in values]
+                except ValueError:
+                    numbers = []
+                if kind == "RECT" and len(numbers) == 4:
                     x1, y1, x2, y2 = numbers
                     points = [(x1, y1), (x2, y1), (x2, y2), (x1, y2)]
-                else:
+                elif kind == "POLYGON" and len(numbers) >= 6 and len(numbers) % 2 == 0:
                     points = list(zip(numbers[0::2], numbers[1::2]))
+                else:
+                    raise PlacementError(f"{path}: macro {name} pin {pin.group(1)} has a garbled {kind}: "
+                                         f"{' '.join(values)}")
                 shapes.setdefault(layer, []).append(points)
             macro.pins[pin.group(1)] = shapes
         macros[name] = macro
@@ -92,7 +98,9 @@ def read_ports(path):
     path = Path(path)
     if not path.is_file():
         raise PlacementError(f"{path}: no such CDL")
-    ports = {name: words.split() for name, words in SUBCKT.findall(path.read_text(errors="replace"))}
+    # continuation lines are joined first, so that no port is lost
+    text = re.sub(r"\n\s*\+", " ", path.read_text(errors="replace"))
+    ports = {name: words.split() for name, words in SUBCKT.findall(text)}
     if not ports:
         raise PlacementError(f"{path}: no .SUBCKT line")
     return ports
@@ -156,6 +164,9 @@ class Block:
         unknown = set(nets) - set(ports)
         if unknown:
             raise PlacementError(f"{name}: {cell} has no pin {', '.join(sorted(unknown))}")
+        abstract = set(nets) - set(self.macros[cell].pins)
+        if abstract:
+            raise PlacementError(f"{name}: the LEF of {cell} has no pin {', '.join(sorted(abstract))}")
         instance = Instance(name, cell, x, row, dict(nets))
         self.instances.append(instance)
         self.rows = max(self.rows, row + 1)

@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -78,9 +79,12 @@ def budget_figure(path, quantity):
     for row in rows[1:]:
         if row and row[0] == quantity:
             try:
-                return float(row[1])
+                value = float(row[1])
             except (IndexError, ValueError):
                 raise PlacementError(f"{path}: {quantity!r} has no number") from None
+            if not math.isfinite(value):
+                raise PlacementError(f"{path}: {quantity!r} is {row[1]}, no finite number")
+            return value
     raise PlacementError(f"{path}: no row {quantity!r}")
 
 
