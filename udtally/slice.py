@@ -94,7 +94,7 @@ def node_tiles(path=BUDGET):
     load = budget_figure(path, "one live input with the tails on, tt")
     if unit <= 0 or load <= 0:
         raise PlacementError(f"{path}: tile {unit} fF and input {load} fF must be positive")
-    return MACRO_UNITS + round((MACRO_INPUTS - 1) * load / unit)
+    return MACRO_UNITS + math.floor((MACRO_INPUTS - 1) * load / unit + 0.5)
 
 # ----------------------------------------------------------------------------
 # Drawing
