@@ -45,8 +45,8 @@ slice: build
 	    $(PYTHON) flow/merge.py $(SLICE)/sttl_slice.def --lef $(SLICE_LEFS) --gds $(ROW_CELLS:%=build/gds/%.gds) \
 	        --out $(SLICE)/sttl_slice.gds; } || { tail -5 $(SLICE)/route.log; exit 1; }
 
-extract: build
-	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(ROW_CELLS)
+extract: build slice
+	@$(STAGE) $(SIGNOFF) extract signoff/udtally.toml $(ROW_CELLS) sttl_slice
 
 characterise: extract
 	@$(STAGE) { $(PYTHON) -m udtally.characterise --jobs 2 $(ROW_CELLS) && \

@@ -86,6 +86,12 @@ NODE_INPUTS    = 5
 NODE_WIRING_FF = 20.0
 TAIL_ON_STATE  = "E & E_B, PHI alone"
 
+# ----------------------------------------------------------------------------
+# Nodes of the routed slice at tt
+# ----------------------------------------------------------------------------
+
+SLICE_NETLIST  = ROOT / "build/extracted/sttl_slice.spice"
+
 VALUES = "build/signoff/udtally/spec/values.csv"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -218,6 +224,61 @@ def tile_capacitances(path):
     if not squares:
         raise HandError(f"{path}: no cap_cmim between N and P")
     return unit, strip
+
+
+def node_capacitances(path, node, plate):
+    """(plate to node, node to every net) of an extracted block in fF.
+
+    The MIM takes the process figures by its area and perimeter, and the
+    wiring the extracted capacitors, as for the tile.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"{path}: no extracted netlist; run make extract")
+    node, plate = node.lower(), plate.lower()
+    to_plate, total, squares = 0.0, 0.0, 0
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) < 4 or words[0].startswith(("*", ".")):
+            continue
+        nets = {words[1].lower(), words[2].lower()}
+        if node not in nets:
+            continue
+        if words[0][0].upper() == "X" and words[3] == "cap_cmim":
+            sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            try:
+                value = mim_ff(*(float(sizes[key].rstrip("u")) for key in ("w", "l")))
+            except (KeyError, ValueError):
+                raise HandError(f"{path}: cap_cmim without a readable w and l: {line.strip()!r}") from None
+            squares += 1
+        elif words[0][0].upper() == "C":
+            try:
+                value = float(words[3]) * 1e15
+            except ValueError:
+                raise HandError(f"{path}: capacitor value {words[3]!r}") from None
+        else:
+            continue
+        total += value
+        if plate in nets:
+            to_plate += value
+    if not squares or not to_plate:
+        raise HandError(f"{path}: no MIM between {node} and {plate}")
+    return to_plate, total
+
+
+def slice_unit_mv(measured, node, plate):
+    """VDD Cu / Ctot of a slice node: extracted MIM and wiring, one live input and the open switch."""
+    unit, wiring = node_capacitances(SLICE_NETLIST, node, plate)
+    total = wiring + input_capacitance_ff(SUMMARY_TT) + measured("fn_reset_dc.node_ff", "tt")
+    return 1000 * VDD * unit / total
+
+
+def slice_unit_phi_mv(measured):
+    return slice_unit_mv(measured, "phi", "PHI_P")
+
+
+def slice_unit_th_mv(measured):
+    return slice_unit_mv(measured, "th", "TH_P")
 
 
 def budget_row(path, quantity):
@@ -353,6 +414,12 @@ CHECKS = {
     "tail_lead.hand_last_mv":
         Check("tt", tail_residual_mv, 0.7, 1.1,
               "a live input's load with the tails on stands in for a dummy's gate capacitance"),
+    "slice_function.unit_phi_mv":
+        Check("tt", slice_unit_phi_mv, 0.9, 1.1,
+              "the switch's node capacitance from its own bench also holds its cell wiring, counted twice"),
+    "slice_function.unit_th_mv":
+        Check("tt", slice_unit_th_mv, 0.9, 1.1,
+              "the switch's node capacitance from its own bench also holds its cell wiring, counted twice"),
     "t_source_resistance":
         Check("tt", source_resistance_kohm, 0.95, 1.05,
               "the kit model's width is 12 nm over the drawn one, against 6 nm in DWRPPD"),
