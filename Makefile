@@ -97,9 +97,16 @@ test: build slice check-template check-magic check-rules check-pins check-tail p
 
 # Figures come from the signoff run and characterisation of this checkout.
 
+# the slice whole, and the window of the gate and its two node routes
+SLICE_PICTURE = klayout -zz -r udtally/views/layout_picture.py -rd gds=$(SLICE)/sttl_slice.gds -rd cell=sttl_slice \
+                -rd root=$(CURDIR)
+SLICE_WINDOW  = 15,4,75,21
+
 datasheets: signoff
 	@$(STAGE) { $(PYTHON) -m udtally.studies.tail_table && \
-	    $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS); }
+	    $(PYTHON) -m udtally.views.datasheet $(ROW_CELLS) && \
+	    $(SLICE_PICTURE) -rd out=doc/slice.png -rd width=1800 && \
+	    $(SLICE_PICTURE) -rd out=doc/slice_gate.png -rd width=1400 -rd window=$(SLICE_WINDOW); }
 
 # ----------------------------------------------------------------------------
 # Sense gate sizing

@@ -14,6 +14,7 @@ DECAP_FF = 400.0
 S_OPEN_MV = 476.0
 S_LAST_MV = 439.0
 TILE = ROOT / "tests/fixtures/hand_check/cw_unit.spice"
+SLICE = CASES / "hand_check/sttl_slice.spice"
 
 
 @pytest.fixture(autouse=True)
@@ -29,6 +30,7 @@ def decks_and_tile(tmp_path, monkeypatch):
     tail.write_text("* deck\n.param ctiles  = 225f\n.param cinput  = 37.7f\n")
     monkeypatch.setattr(hand_check, "TAIL_DECK", tail)
     monkeypatch.setattr(hand_check, "EXTRACTED_TILE", TILE)
+    monkeypatch.setattr(hand_check, "SLICE_NETLIST", SLICE)
     monkeypatch.setattr(hand_check, "SUMMARY_TT", CASES / "hand_check/udtally_tt.json")
     monkeypatch.setattr(hand_check, "BUDGET_TABLE", tmp_path / "budget.csv")
 
@@ -115,6 +117,37 @@ def test_hand_budget_unit():
     node = 11 * (unit + 0.62094) + 5 * 37.7 + 50 + 20
     figures = {"fn_reset_dc.node_ff": NODE_FF}
     assert hand_check.budget_unit_mv(lambda name, corner: figures[name]) == pytest.approx(1200 * unit / node, rel=1e-4)
+
+
+def test_hand_slice_unit():
+    # two squares of 2.4 um and 0.5 fF of wiring to the plate, in a node of four
+    # squares, 10 fF to VSS and 3 fF to TH, with one input of 37.7 fF and the switch
+    square = hand_check.mim_ff(2.4, 2.4)
+    unit = 2 * square + 0.5
+    node = 4 * square + 0.5 + 10 + 3 + 37.7 + NODE_FF
+    figures = {"fn_reset_dc.node_ff": NODE_FF}
+    measured = lambda name, corner: figures[name]  # noqa: E731
+    assert hand_check.slice_unit_phi_mv(measured) == pytest.approx(1200 * unit / node, rel=1e-4)
+    th_node = 4 * square + 20 + 3 + 1 + 37.7 + NODE_FF
+    assert hand_check.slice_unit_th_mv(measured) == pytest.approx(1200 * 2 * square / th_node, rel=1e-4)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X0 phi PHI_P cap_cmim l=2.4u w=2.4u", "X0 phi PHI_P cap_cmim l=2.4u", "without a readable w and l"),
+    ("Cw1 phi VSS 1.0e-14", "Cw1 phi VSS 1.0x", "capacitor value"),
+])
+def test_garbled_extracted_slice_fails(tmp_path, old, new, message):
+    path = tmp_path / "sttl_slice.spice"
+    path.write_text(SLICE.read_text().replace(old, new))
+    with pytest.raises(hand_check.HandError, match=message):
+        hand_check.node_capacitances(path, "phi", "PHI_P")
+
+
+def test_slice_node_without_its_plate_fails(tmp_path):
+    with pytest.raises(hand_check.HandError, match="no MIM between phi and th_p"):
+        hand_check.node_capacitances(SLICE, "phi", "TH_P")
+    with pytest.raises(hand_check.HandError, match="no extracted netlist"):
+        hand_check.node_capacitances(tmp_path / "absent.spice", "phi", "PHI_P")
 
 
 def test_tile_capacitances_of_the_extracted_tile():
