@@ -58,13 +58,13 @@ The pins of the slice are listed in the following table. The signal pins lie on 
      - plate of the first tile of the PHI node and of the TH node
    * - D2, D3
      - input
-     - the other two done inputs of sttl_join3, whose D1 is the gate's EO
+     - the other two done inputs of sttl_join3, whose D1 is the gate's EO_B
    * - Q, Q_B
      - output
      - outputs of the sense gate, also read by sttl_engen
-   * - EO_B
+   * - EO
      - output
-     - inverted done of sttl_engen
+     - EO of sttl_engen, which drives a gate input of the phase line in pop73
    * - J, J_B
      - output
      - outputs of sttl_join3
