@@ -5,6 +5,7 @@
 import json
 import re
 import shutil
+from types import SimpleNamespace
 
 import pytest
 
@@ -22,13 +23,30 @@ EDGE_RUN = "Q.1.s1l1"
 # Helpers
 # ----------------------------------------------------------------------------
 
+# The recorded runs are of sttl_engen as drawn before the decided-state
+# redesign, a NAND of Q and Q_B and an inverter; its netlist, LEF and
+# functions stay here as the characteriser's test cell.
+NAND_ENGEN = SimpleNamespace(
+    PINS={"Q": ("INPUT", "SIGNAL"), "Q_B": ("INPUT", "SIGNAL"), "EO": ("OUTPUT", "SIGNAL"),
+          "EO_B": ("OUTPUT", "SIGNAL"), "T": ("INOUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
+          "VSS": ("INOUT", "GROUND")},
+    FUNCTIONS={"EO_B": "!(Q & Q_B)", "EO": "(Q & Q_B)"})
+
+
+@pytest.fixture(autouse=True)
+def nand_engen(monkeypatch):
+    cell = measure.import_cell
+    monkeypatch.setattr(measure, "import_cell", lambda name: NAND_ENGEN if name == "sttl_engen" else cell(name))
+
+
 def build_folder(tmp_path, cell="sttl_engen"):
-    """A build folder holding the extracted netlist and the committed LEF of the cell."""
+    """A build folder holding the extracted netlist and the LEF of the cell."""
     build = tmp_path / "build"
     (build / "extracted").mkdir(parents=True, exist_ok=True)
     (build / "lef").mkdir(exist_ok=True)
     shutil.copy(FIXTURES / f"{cell}.spice", build / "extracted")
-    shutil.copy(ROOT / "lef" / f"{cell}.lef", build / "lef")
+    lef = FIXTURES / f"{cell}.lef"
+    shutil.copy(lef if lef.is_file() else ROOT / "lef" / f"{cell}.lef", build / "lef")
     return build
 
 

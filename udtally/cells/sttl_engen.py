@@ -1,10 +1,10 @@
 # ============================================================================
-# sttl_engen.py   enable generate, NAND of Q and Q_B and an inverter
+# sttl_engen.py   enable generate, done on exactly one decided output
 # ============================================================================
 
-from udtally.cells import nand_inverter
+from udtally.cells.stages import Stage, draw
 
-# EO_B drives one sttl_join3 input and about 20 um of wiring, EO one gate
+# EO drives one sttl_join3 input and about 20 um of wiring, EO_B one gate
 # input of the phase line and the same wiring: about 6 fF each.
 NMOS_WIDTH = 0.90
 PMOS_WIDTH = 1.40
@@ -23,10 +23,22 @@ PINS = {
 
 # Liberty syntax
 FUNCTIONS = {
-    "EO_B": "!(Q & Q_B)",
-    "EO":   "(Q & Q_B)",
+    "EO":   "(Q ^ Q_B)",
+    "EO_B": "!(Q ^ Q_B)",
 }
+
+# EO is an AOI21 of Q, Q_B and their NOR, EO_B an OAI21 of Q, Q_B and their
+# NAND, so that both read low on both inputs low and neither output drives
+# the other.
+STAGES = [
+    Stage(gates=["Q", "Q_B"], nmos=["VSS", "NR", "VSS"], pmos=["NR", None, "VDD"], wire="NR"),
+    Stage(gates=["NR", "Q", "Q_B"], nmos=["VSS", "EO", None, "VSS"], pmos=["EO", "PY", "VDD", "PY"],
+          inner="NR", jumper="EO", nodes={"PY": "pmos"}),
+    Stage(gates=["Q", "Q_B"], nmos=["VSS", None, "ND"], pmos=["VDD", "ND", "VDD"], wire="ND"),
+    Stage(gates=["ND", "Q", "Q_B"], nmos=["EO_B", "NZ", "VSS", "NZ"], pmos=["VDD", "EO_B", None, "VDD"],
+          inner="ND", jumper="EO_B", nodes={"NZ": "nmos"}),
+]
 
 
 def build():
-    return nand_inverter.draw("sttl_engen", ["Q", "Q_B"], "EO_B", "EO", NMOS_WIDTH, PMOS_WIDTH, LENGTH)
+    return draw("sttl_engen", STAGES, ["Q", "Q_B"], ["EO", "EO_B"], NMOS_WIDTH, PMOS_WIDTH, LENGTH)

@@ -1,8 +1,8 @@
 # ============================================================================
-# sttl_join3.py   completion join, NAND of three done inputs and an inverter
+# sttl_join3.py   completion join, one NAND3 stage per output
 # ============================================================================
 
-from udtally.cells import nand_inverter
+from udtally.cells.stages import Stage, draw
 
 # J_B drives the enable of the next layer and J the phase line, each about
 # 10 fF with its wiring.
@@ -28,6 +28,14 @@ FUNCTIONS = {
     "J_B": "(D1 & D2 & D3)",
 }
 
+# J comes from a NAND3 of its own, and J_B from a second NAND3 and an
+# inverter, so that neither output drives the other.
+STAGES = [
+    Stage(gates=["D1", "D2", "D3"], nmos=["VSS", None, None, "J"], pmos=["VDD", "J", "VDD", "J"], wire="J"),
+    Stage(gates=["D1", "D2", "D3"], nmos=["VSS", None, None, "NJ"], pmos=["VDD", "NJ", "VDD", "NJ"], wire="NJ"),
+    Stage(gates=["NJ"], nmos=["VSS", "J_B"], pmos=["VDD", "J_B"], inner="NJ", bar="J_B"),
+]
+
 
 def build():
-    return nand_inverter.draw("sttl_join3", ["D1", "D2", "D3"], "J", "J_B", NMOS_WIDTH, PMOS_WIDTH, LENGTH)
+    return draw("sttl_join3", STAGES, ["D1", "D2", "D3"], ["J", "J_B"], NMOS_WIDTH, PMOS_WIDTH, LENGTH)

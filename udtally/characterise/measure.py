@@ -153,11 +153,14 @@ class Plan:
         return {output: self.level(output, levels | {pin: 1}) for output in self.cell.outputs
                 if self.level(output, levels | {pin: 0}) != self.level(output, levels | {pin: 1})}
 
-    def edge_run(self, pin, side, slew, load, tag):
+    def edge_run(self, pin, side, slew, load, tag, side_loads=None):
         toggled = self.toggled(pin, side)
-        deck, measures, timing = edge_deck(self.cell, self.corner, pin, side, slew, load, toggled)
+        deck, measures, timing = edge_deck(self.cell, self.corner, pin, side, slew, load, toggled,
+                                           side_loads=side_loads)
         arcs = ", ".join(f"{pin}->{output}" for output in toggled) or f"{pin} alone"
         label = f"{self.name} at {self.corner.name}, {arcs} with {side_text(side)}, slew {slew:g} ns, load {load:g} fF"
+        for port, ff in (side_loads or {}).items():
+            label += f", {port} {ff:g} fF"
         run = Run(label, self.folder / tag, deck, measures)
         run.pin, run.side, run.slew, run.load, run.timing = pin, side, slew, load, timing
         return run

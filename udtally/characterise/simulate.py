@@ -100,14 +100,19 @@ def held_volts(cell, corner, port, levels):
     return cell.held.get(port, 0.0)
 
 
-def edge_deck(cell, corner, pin, side, slew_ns, load_ff, watched, opposite=()):
+def edge_deck(cell, corner, pin, side, slew_ns, load_ff, watched, opposite=(), side_loads=None):
     """The pin rises and falls once, the other inputs held at the side state.
 
     watched maps each output that the pin toggles to its level after the
     rising edge. The ports in opposite ramp the other way at the same time,
-    as the other half of a complementary pair. Returns the deck, the names of
-    its measures and the energy window of each edge in s.
+    as the other half of a complementary pair. side_loads gives some outputs
+    a load of their own in fF, in place of load_ff. Returns the deck, the
+    names of its measures and the energy window of each edge in s.
     """
+    side_loads = side_loads or {}
+    unknown = set(side_loads) - set(cell.outputs)
+    if unknown:
+        raise ValueError(f"{cell.name} has no output {', '.join(sorted(unknown))}")
     vdd = corner.vdd
     ramp = slew_ns / (SLEW_UPPER - SLEW_LOWER)
     windows = {}
@@ -128,6 +133,8 @@ def edge_deck(cell, corner, pin, side, slew_ns, load_ff, watched, opposite=()):
         title += f", {' '.join(opposite)} opposite"
     if cell.outputs:
         title += f", load {load_ff:g} fF"
+    for port, ff in side_loads.items():
+        title += f", {port} {ff:g} fF"
     lines = [title,
              header(corner).rstrip(),
              f".include {cell.netlist.resolve()}",
@@ -142,7 +149,9 @@ def edge_deck(cell, corner, pin, side, slew_ns, load_ff, watched, opposite=()):
         else:
             lines.append(f"v{node(port)} {node(port)} 0 {held_volts(cell, corner, port, levels):.6g}")
     for port in cell.outputs:
-        lines.append(f"c{node(port)} {node(port)} 0 {load_ff:g}f")
+        ff = side_loads.get(port, load_ff)
+        if ff > 0:
+            lines.append(f"c{node(port)} {node(port)} 0 {ff:g}f")
     lines += [OPTIONS, f".tran 1p {stop:.6g}n 0 {MAX_STEP_PS:g}p"]
 
     measures = []
