@@ -116,13 +116,13 @@ datasheets: signoff
 SIZING_NETLIST ?=
 
 sizing: deps
-	@$(STAGE) $(PYTHON) benches/sense_sizing_report.py $(SIZING_NETLIST)
+	@$(STAGE) $(PYTHON) -m udtally.studies.sense_sizing_report $(SIZING_NETLIST)
 
 sizing-sweep: deps
-	@$(STAGE) $(PYTHON) benches/sense_sizing_sweep.py --jobs 3
+	@$(STAGE) $(PYTHON) -m udtally.studies.sense_sizing_sweep --jobs 3
 
 sizing-check: deps
-	@$(STAGE) $(PYTHON) benches/sense_sizing_check.py
+	@$(STAGE) $(PYTHON) -m udtally.studies.sense_sizing_check
 
 # ----------------------------------------------------------------------------
 # Studies

@@ -3,21 +3,21 @@
 # ============================================================================
 
 import csv
+import os
 import re
+import subprocess
 import sys
 
 import pytest
 
 from conftest import CASES, ROOT, copy_case, set_figures
 
+from udtally.characterise import sense
+from udtally.characterise.corners import corner
+from udtally.studies import sense_sizing, sense_sizing_check, sense_sizing_report, sense_sizing_sweep
+
 sys.path.insert(0, str(ROOT / "benches"))
 import post  # noqa: E402
-import sense_sizing  # noqa: E402
-import sense_sizing_check  # noqa: E402
-import sense_sizing_report  # noqa: E402
-import sense_sizing_sweep  # noqa: E402
-from udtally.characterise import sense  # noqa: E402
-from udtally.characterise.corners import corner  # noqa: E402
 
 RUN = CASES / "sense_sizing" / "run"
 
@@ -143,6 +143,14 @@ def test_main_with_broken_run_fails(monkeypatch, capsys, tmp_path):
     assert "no such file" in capsys.readouterr().err
 
 
+def test_script_reaches_udtally_without_a_python_path(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "sense_sizing.py")], cwd=tmp_path,
+                          env={**environment, "SIGNOFF_DIR": str(RUN)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "phi22_cm600_margin_mv = 288.833" in done.stdout.splitlines()
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -230,7 +238,7 @@ def test_table_names_its_generator_commit_and_netlist(tmp_path):
     path = tmp_path / "sizing.csv"
     sense_sizing_report.write_table(path, table, "abc1234", "schematic", 2)
     lines = path.read_text().splitlines()
-    assert "benches/sense_sizing_report.py" in lines[0]
+    assert "python3 -m udtally.studies.sense_sizing_report" in lines[0]
     assert lines[1] == "# commit abc1234, schematic netlist cells/sttl_sense_x1.cdl"
     assert lines[3].startswith("# window edges at tt: 22 mV with PHI above TH decides in ")
     read = list(csv.DictReader(line for line in lines if not line.startswith("#")))

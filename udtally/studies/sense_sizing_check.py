@@ -6,17 +6,14 @@ import argparse
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from udtally.bench_figures import BenchError, named_figures
+from udtally.characterise.corners import CornerError, corner, header
+from udtally.characterise.simulate import Run, SimulationError, execute_all
+from udtally.netlist import spice_copy
+from udtally.studies import sense_sizing
+from udtally.studies.sense_sizing_sweep import CDL, SweepError, bench_deck
 
-import sense_sizing  # noqa: E402
-from post import BenchError, named_figures  # noqa: E402
-from sense_sizing_sweep import CDL, SweepError, bench_deck  # noqa: E402
-from udtally.characterise.corners import CornerError, corner, header  # noqa: E402
-from udtally.characterise.simulate import Run, SimulationError, execute_all  # noqa: E402
-from udtally.netlist import spice_copy  # noqa: E402
-
+ROOT = Path(__file__).resolve().parents[2]
 RUNS = Path("build/sense_sizing/check")
 
 # ----------------------------------------------------------------------------

@@ -41,7 +41,7 @@ The following table lists the top-level folders.
 | `lef/` | committed LEF abstracts, written by `udtally/views/lef.py` |
 | `lib/` | committed Liberty of the row cells at tt and ss, written by `udtally/characterise` |
 | `verilog/` | committed Verilog models of the logic cells, written by `udtally/characterise/verilog.py` |
-| `benches/` | SPICE benches that `signoff` runs on the extracted netlists, and a hand-written delay deck |
+| `benches/` | SPICE benches that `signoff` runs on the extracted netlists with their post scripts, and a hand-written delay deck |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
 | `doc/` | cell datasheets, Monte Carlo results, design review table, CI stage times and characterisation |
@@ -71,6 +71,8 @@ The sizing of the sense gate is run by hand and is not part of `make test`. Each
 | `make sizing` | the sense_sizing bench through `signoff sim` at tt and ss, each also at -40 C, into `doc/cells/src/sttl_sense_x1.sizing.csv`, or on the extracted netlist with `SIZING_NETLIST=--extracted` |
 | `make sizing-sweep` | the same bench at 22 mV on the size candidates of sttl_sense_x1, into `doc/cells/src/sttl_sense_x1.candidates.csv` |
 | `make sizing-check` | the bench's supply current and input charge against operating points of the gate at tt (also run by pytest) |
+
+The targets run `python3 -m udtally.studies.sense_sizing_report`, `sense_sizing_sweep` and `sense_sizing_check`. They take the figures of each point from `udtally/studies/sense_sizing.py`, which the bench's post script `benches/sense_sizing.py` also calls. The post scripts and the studies read what a deck wrote with `udtally/bench_figures.py`, and `benches/post.py` puts the project root on the path for them.
 
 ## 5 Datasheets
 
