@@ -7,7 +7,9 @@ import re
 from pathlib import Path
 
 from udtally.characterise.logic import evaluate, find_arcs, liberty_when, parse, quiet_sides, slowest, states
+from udtally.characterise.sense import SensePlan
 from udtally.characterise.simulate import SETTLED, Cell, Run, edge_deck, leakage_deck, node, side_text, subckt_ports
+from udtally.characterise.summary import common_figures
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -99,20 +101,6 @@ def read_cell(name, build, logic=True):
         raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not the pins of {name}: {' '.join(module.PINS)}")
     ports = [pins[port.lower()] for port in ports]
     return module, ports, netlist
-
-
-def common_figures(cell, width, height):
-    """Size, held levels and empty capacitance tables of every cell."""
-    return {
-        "netlist":    str(cell.netlist),
-        "width_um":   width,
-        "height_um":  height,
-        "area_um2":   round(width * height, 6),
-        "held_v":     dict(cell.held),
-        "capacitance_pf": {},
-        "rise_capacitance_pf": {},
-        "fall_capacitance_pf": {},
-    }
 
 
 # ----------------------------------------------------------------------------
@@ -389,7 +377,6 @@ class AnalogPlan(Plan):
 def plan_of(name, corner, build, folder):
     """A SensePlan for a sense gate, a Plan for another logic cell, an AnalogPlan for any other."""
     if getattr(import_cell(name), "SENSE_GATE", False):
-        from udtally.characterise.sense import SensePlan
         module, ports, netlist = read_cell(name, build)
         size = lef_size(Path(build) / "lef" / f"{name}.lef", name)
         return SensePlan(name, corner, module, ports, netlist, size, folder, SLEWS_NS, LOADS_FF)

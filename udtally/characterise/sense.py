@@ -6,9 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from udtally.characterise.corners import header
-from udtally.characterise.measure import common_figures
 from udtally.characterise.simulate import (DELAY_THRESHOLD, LEAKAGE_GMIN, OPTIONS, SETTLED, SLEW_LOWER, SLEW_UPPER,
                                            Cell, Run, execute, node)
+from udtally.characterise.summary import common_figures
 
 # ----------------------------------------------------------------------------
 # Operating levels

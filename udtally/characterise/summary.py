@@ -66,6 +66,20 @@ def summary(corner, slews, loads_ff, cells):
     }
 
 
+def common_figures(cell, width, height):
+    """Size, held levels and empty capacitance tables of every cell."""
+    return {
+        "netlist":    str(cell.netlist),
+        "width_um":   width,
+        "height_um":  height,
+        "area_um2":   round(width * height, 6),
+        "held_v":     dict(cell.held),
+        "capacitance_pf": {},
+        "rise_capacitance_pf": {},
+        "fall_capacitance_pf": {},
+    }
+
+
 def write_summary(data, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
