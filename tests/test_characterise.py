@@ -5,6 +5,7 @@
 import json
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -404,6 +405,34 @@ def test_garbled_liberty_fails(tmp_path):
     path.write_text("library (x) { cell (a) { area : 1 ; ")
     with pytest.raises(liberty.LibertyError, match="broken.lib"):
         liberty.read_library(path)
+
+
+def yosys_read(path):
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys is not on PATH"
+    result = subprocess.run([yosys, "-q", "-p", f'read_liberty -lib "{path}"'], capture_output=True, text=True,
+                            timeout=60)
+    output = result.stdout + result.stderr
+    return result.returncode == 0 and "ERROR" not in output, output
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_yosys_reads_committed_liberty(corner):
+    clean, output = yosys_read(ROOT / "lib" / f"udtally_{corner}.lib")
+    assert clean, output
+
+
+def test_yosys_read_of_truncated_liberty_fails(tmp_path):
+    text = (ROOT / "lib" / "udtally_tt.lib").read_text()
+    path = tmp_path / "udtally_tt.lib"
+    path.write_text(text[:len(text) // 2])
+    clean, output = yosys_read(path)
+    assert not clean and "ERROR" in output
+
+
+def test_yosys_read_of_missing_liberty_fails(tmp_path):
+    clean, _ = yosys_read(tmp_path / "absent.lib")
+    assert not clean
 
 
 # ----------------------------------------------------------------------------

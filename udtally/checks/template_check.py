@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from udtally import template
-from udtally.layers import gds
+from udtally.layers import METALS, PURPOSES, VIAS, gds
 from udtally.readgds import LayoutError, read_layout
 
 
@@ -76,6 +76,51 @@ class Judge:
                 self.fail(f"{what}: {name} spans {extent} at the {side} side, expected ({bottom:g}, {top:g})")
 
     # ------------------------------------------------------------------------
+    # Rail nets
+    # ------------------------------------------------------------------------
+
+    # Magic reads shapes and labels on the drawing, pin and text purposes of a
+    # metal as that metal, so every purpose is merged into one conductor here.
+    def metal(self, name):
+        region = db.Region()
+        for purpose in PURPOSES:
+            region.insert(self.cell.begin_shapes_rec(self.layout.layer(*gds(name, purpose))))
+        return region.merged()
+
+    def texts(self, name, string):
+        points = []
+        for purpose in PURPOSES:
+            iterator = self.cell.begin_shapes_rec(self.layout.layer(*gds(name, purpose)))
+            while not iterator.at_end():
+                shape = iterator.shape()
+                if shape.is_text() and shape.text_string == string:
+                    points.append(iterator.trans() * (db.Point() + shape.text.trans.disp))
+                iterator.next()
+        return points
+
+    def rail_nets(self, width):
+        """Pieces of each metal joined to the VSS and VDD rails through the via stack."""
+        pieces = {name: self.metal(name) for name in METALS}
+        cuts = {name: self.region(name) for name in VIAS}
+        half = template.RAIL_WIDTH / 2
+        nets = {}
+        for rail, y in (("VSS", template.VSS_Y), ("VDD", template.VDD_Y)):
+            net = {name: db.Region() for name in METALS}
+            net["Metal1"] = pieces["Metal1"].interacting(db.Region(self.box(0, y - half, width, y + half)))
+            grown = True
+            while grown:
+                grown = False
+                for lower, cut, upper in zip(METALS, VIAS, METALS[1:]):
+                    for source, target in ((lower, upper), (upper, lower)):
+                        joined = pieces[target].interacting(cuts[cut].interacting(net[source]))
+                        joined = (joined + net[target]).merged()
+                        if joined.area() > net[target].area():
+                            net[target] = joined
+                            grown = True
+            nets[rail] = net
+        return nets
+
+    # ------------------------------------------------------------------------
     # Checks
     # ------------------------------------------------------------------------
 
@@ -113,6 +158,15 @@ class Judge:
         if not inside:
             self.fail("T track: no label T on the track")
 
+    def t_off_rails(self, width):
+        nets = self.rail_nets(width)
+        for metal in METALS:
+            for point in self.texts(metal, "T"):
+                for rail, net in nets.items():
+                    if any(piece.inside(point) for piece in net[metal].each()):
+                        self.fail(f"T on the {rail} rail: {metal} shape labelled T at "
+                                  f"({self.um(point.x)}, {self.um(point.y)}) is joined to the {rail} rail")
+
     def wells(self, width):
         nwell = self.region("NWell")
         expected = db.Region(self.box(-template.NWELL_SIDE, template.NWELL_BOTTOM,
@@ -144,6 +198,7 @@ class Judge:
             return self.problems
         self.rails(width)
         self.track(width)
+        self.t_off_rails(width)
         self.wells(width)
         self.taps(width)
         return self.problems

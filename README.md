@@ -50,6 +50,8 @@ The following table lists the top-level folders.
 
 Generated layout goes to `build/` and is never committed. After a change to a generator, `make views` copies the rebuilt LEF into `lef/`, which `signoff` compares with the rebuilt one. `make views` also characterises the row cells again (`make characterise`) and copies the Liberty and Verilog into `lib/` and `verilog/`. The characterisation is described in `doc/characterisation.rst`.
 
+Yosys reads the Liberty with `read_liberty -lib`, which takes every cell as a black box with its pins and timing. Without `-lib`, Yosys builds each cell from the `function` of its outputs and knows internal states only from `ff` and `latch` groups. The sense gate sttl_sense_x1 states its behaviour in a `statetable`, whose nodes IQ and IQB drive Q and Q_B, so that read stops with `Can't resolve wire name IQ`. No form of the statetable is read there. An `ff` group would be read, but it would define Q and Q_B when E falls with PHI equal to TH, which the statetable leaves undefined, and it would drop TH from the function. The statetable is therefore kept, and OpenSTA reads it as written.
+
 ## 4 Own checks
 
 The project's own checks run in `make test` next to `signoff`.
@@ -57,7 +59,7 @@ The project's own checks run in `make test` next to `signoff`.
 | command | checks |
 |---|---|
 | `make check-rules` | the rule table against the values that the kit's KLayout DRC deck loads |
-| `make check-template` | every generated row cell against the row template |
+| `make check-template` | every generated row cell against the row template, including that no shape labelled T, on any metal, is joined to the VDD or VSS rail directly or through vias |
 | `make check-magic` | Magic's full DRC of the kit (`drc(full)`) on the unit tile and its test rows, where any marker fails (`udtally/checks/magic_drc.py`, `flow/magic_drc.tcl`); the kit's KLayout deck in `signoff` stays the reference |
 | `make check-pins` | every signal pin of every row cell has an access point in OpenROAD's pin access, on the tracks of the row template and the kit's technology LEF (`udtally/checks/pin_access.py`) |
 | `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification and the kit's model cards, each in a stated band, the unit of the committed decision budget against VDD·Cu/Ctot from the extracted tile, and every least lead of the tail_lead bench against the TAIL lead of the sense gate's characterisation (`udtally/checks/hand_check.py`) |
