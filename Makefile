@@ -12,10 +12,10 @@ MIM_CELLS    = cw_unit cw_unit_row4 cw_unit_row4_narrow
 STAGE        = TIMEFORMAT="stage $@: %R s"; time
 
 .PHONY: all deps build slice extract characterise views check-template check-magic check-rules check-pins check-tail \
-        pytest signoff hand-check datasheets budget \
+        check-side-load pytest signoff hand-check datasheets budget \
         sizing sizing-sweep sizing-check mc test clean
 
-all: build slice check-template check-tail signoff hand-check
+all: build slice check-template check-tail check-side-load signoff hand-check
 
 # ----------------------------------------------------------------------------
 # Views
@@ -80,6 +80,10 @@ check-pins: build
 check-tail: characterise
 	@$(STAGE) $(PYTHON) -m udtally.checks.tail_setup
 
+# each output of the completion cells against the load of the other
+check-side-load: extract
+	@$(STAGE) $(PYTHON) -m udtally.checks.side_load --jobs 2
+
 pytest: deps
 	@$(STAGE) $(PYTHON) -m pytest -q tests
 
@@ -89,7 +93,7 @@ signoff: build slice characterise
 hand-check: signoff
 	@$(STAGE) $(PYTHON) -m udtally.checks.hand_check
 
-test: build slice check-template check-magic check-rules check-pins check-tail pytest signoff hand-check
+test: build slice check-template check-magic check-rules check-pins check-tail check-side-load pytest signoff hand-check
 
 # ----------------------------------------------------------------------------
 # Datasheets

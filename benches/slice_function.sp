@@ -30,10 +30,10 @@ vd3   d3    0 {vdd}
 * ---------------------------------------------------------------------------
 * slice
 * ---------------------------------------------------------------------------
-xslice e tail r r_b phi_p th_p d2 d3 q q_b eo j j_b vdd 0 sttl_slice
+xslice e tail r r_b phi_p th_p d2 d3 q q_b eo_b j j_b vdd 0 sttl_slice
 cq   q    0 6f
 cqb  q_b  0 6f
-ceo  eo   0 6f
+ceob eo_b 0 6f
 cj   j    0 6f
 cjb  j_b  0 6f
 

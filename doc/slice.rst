@@ -58,13 +58,13 @@ The pins of the slice are listed in the following table. The signal pins lie on 
      - plate of the first tile of the PHI node and of the TH node
    * - D2, D3
      - input
-     - the other two done inputs of sttl_join3, whose D1 is the gate's EO_B
+     - the other two done inputs of sttl_join3, whose D1 is the gate's EO
    * - Q, Q_B
      - output
      - outputs of the sense gate, also read by sttl_engen
-   * - EO
+   * - EO_B
      - output
-     - EO of sttl_engen, which drives a gate input of the phase line in pop73
+     - EO_B of sttl_engen, which drives a gate input of the phase line in pop73
    * - J, J_B
      - output
      - outputs of sttl_join3

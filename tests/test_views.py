@@ -5,7 +5,8 @@
 import pytest
 
 from udtally import template
-from udtally.cells import cw_unit, nand_inverter, sttl_engen, sttl_join3, sttl_sense_x1
+from udtally.cells import cw_unit, stages, sttl_engen, sttl_join3, sttl_sense_x1
+from udtally.cells.stages import Stage
 from udtally.geometry import Drawing, diffusion, mim, mos, track_width
 from udtally.rules import rule
 from udtally.views.lef import LefError, write_lef
@@ -130,12 +131,33 @@ def test_diffusion_below_kit_minimum_raises():
 
 def test_devices_just_past_the_row_raise():
     room = template.NMOS_TOP - template.NMOS_BOTTOM
-    nand_inverter.draw("fits", ["A", "B"], "Y", "Z", room, 1.0, 0.13)
+    stages.draw("fits", sttl_join3.STAGES, ["D1", "D2", "D3"], ["J", "J_B"], room, 1.0, 0.13)
     with pytest.raises(ValueError, match="do not fit the row"):
-        nand_inverter.draw("tall", ["A", "B"], "Y", "Z", room + 0.005, 1.0, 0.13)
+        stages.draw("tall", sttl_join3.STAGES, ["D1", "D2", "D3"], ["J", "J_B"], room + 0.005, 1.0, 0.13)
     room = template.PMOS_TOP - template.PMOS_BOTTOM
     with pytest.raises(ValueError, match="do not fit the row"):
-        nand_inverter.draw("tall", ["A", "B"], "Y", "Z", 1.0, room + 0.005, 0.13)
+        stages.draw("tall", sttl_join3.STAGES, ["D1", "D2", "D3"], ["J", "J_B"], 1.0, room + 0.005, 0.13)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda stage: stage.nmos.pop(), "needs 3 diffusions"),
+    (lambda stage: setattr(stage, "wire", None), "no wire from the stage before"),
+    (lambda stage: stage.gates.__setitem__(0, "X"), "neither an input nor the stage's inner net"),
+])
+def test_garbled_stage_raises(change, message):
+    broken = [Stage(**vars(stage)) for stage in sttl_engen.STAGES]
+    for stage in broken:
+        stage.gates, stage.nmos, stage.pmos = list(stage.gates), list(stage.nmos), list(stage.pmos)
+    change(broken[0])
+    with pytest.raises(ValueError, match=message):
+        stages.draw("broken", broken, ["Q", "Q_B"], ["EO", "EO_B"], 0.9, 1.4, 0.13)
+
+
+def test_input_on_no_gate_raises():
+    with pytest.raises(ValueError, match="input X drives no gate"):
+        stages.draw("spare", sttl_engen.STAGES, ["Q", "Q_B", "X"], ["EO", "EO_B"], 0.9, 1.4, 0.13)
+    with pytest.raises(ValueError, match="4 inputs on 3 buses"):
+        stages.draw("spare", sttl_engen.STAGES, ["Q", "Q_B", "X", "Y"], ["EO", "EO_B"], 0.9, 1.4, 0.13)
 
 
 def test_track_width_is_whole_sites():

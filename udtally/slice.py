@@ -64,7 +64,7 @@ TOP_VIA      = "TopVia1EWNS"
 
 # slice pins, all on Metal3 at the left edge, and the supplies on Metal2
 INPUTS  = ["E", "TAIL", "R", "R_B", "PHI_P", "TH_P", "D2", "D3"]
-OUTPUTS = ["Q", "Q_B", "EO", "J", "J_B"]
+OUTPUTS = ["Q", "Q_B", "EO_B", "J", "J_B"]
 
 # ----------------------------------------------------------------------------
 # Node size
@@ -217,7 +217,7 @@ def slice_block(lef_paths, cdl_paths, budget=BUDGET):
     engen = gate + macros["sttl_sense_x1"].width
     block.place("engen", "sttl_engen", engen, 2, {"Q": "Q", "Q_B": "Q_B", "EO": "EO", "EO_B": "EO_B"})
     block.place("join", "sttl_join3", engen + macros["sttl_engen"].width, 2,
-                {"D1": "EO_B", "D2": "D2", "D3": "D3", "J": "J", "J_B": "J_B"})
+                {"D1": "EO", "D2": "D2", "D3": "D3", "J": "J", "J_B": "J_B"})
     th_tiles = node_row(block, 3, "TH", "TH_P", th_switch, tiles)
     tile_width = macros["cw_unit"].width
     block.width = max(phi_tiles, th_tiles) + tiles * tile_width

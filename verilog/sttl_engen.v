@@ -12,14 +12,14 @@ module sttl_engen (Q, Q_B, EO, EO_B, T, VDD, VSS);
   inout  VDD;
   inout  VSS;
 
-  assign EO_B = ~(Q & Q_B);
-  assign EO = Q & Q_B;
+  assign EO = Q ^ Q_B;
+  assign EO_B = ~(Q ^ Q_B);
 
   specify
-    (Q => EO)     = (0.173, 0.153);
-    (Q_B => EO)   = (0.172, 0.148);
-    (Q => EO_B)   = (0.101, 0.113);
-    (Q_B => EO_B) = (0.096, 0.112);
+    (Q => EO)     = (0.140, 0.139);
+    (Q_B => EO)   = (0.143, 0.140);
+    (Q => EO_B)   = (0.130, 0.136);
+    (Q_B => EO_B) = (0.129, 0.127);
   endspecify
 endmodule
 `endcelldefine

@@ -65,6 +65,7 @@ The project's own checks run in `make test` next to `signoff`.
 | `make hand-check` | bench figures of `signoff` against hand calculations from the SG13G2 process specification and the kit's model cards, each in a stated band, the unit of the committed decision budget against VDD·Cu/Ctot from the extracted tile, and every least lead of the tail_lead bench against the TAIL lead of the sense gate's characterisation (`udtally/checks/hand_check.py`) |
 | `make characterise` | ends with `udtally/checks/hand_delay.py`, a hand-written delay deck of sttl_engen against the tt Liberty |
 | `make check-tail` | the setup of E_B to E in the sense gate's Liberty, which `signoff` notes as not simulated: at each corner the extracted gate must decide within 10 % of its settled delay with E_B risen at the setup, and miss that 30 % short of it (`udtally/checks/tail_setup.py`) |
+| `make check-side-load` | each output of sttl_engen and sttl_join3 at the middle slew and load of the grid, with the other output at 0 fF and at the largest load of the grid: the delay may move by 5 % or 2 ps, whichever is larger (`udtally/checks/side_load.py`) |
 
 The sizing of the sense gate is run by hand and is not part of `make test`. Each target writes a generated table that names its commit and netlist in its first lines.
 
