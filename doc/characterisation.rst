@@ -86,9 +86,11 @@ The macro gives its cells input slews of about 20 ps to 300 ps and loads of abou
    * - output load (fF)
      - 2, 8, 30
 
+Every output of a cell carries the same load in a run, so a table holds only where the other outputs of the cell are loaded alike. The completion cells therefore drive each output from a stage of its own. ``make check-side-load`` (``udtally/checks/side_load.py``) runs every arc of sttl_engen and sttl_join3 at the middle slew and load of the grid (0.15 ns, 8 fF) with the other output at 0 fF and at 30 fF, at tt and ss, and fails when a delay moves by more than 5 % or 2 ps, whichever is larger. Before the redesign, in which EO of sttl_engen and J_B of sttl_join3 were inverters on the other output, a load of 30 fF on the other output moved EO by up to +241 ps (+131 %) and J_B by up to +247 ps (+115 %) at ss. With the stages of their own, no delay moves by more than 0.1 ps.
+
 Delay and slew are close to linear in the load, so three loads are enough. Both bend with the input slew, most where the slew approaches the output's own edge. A first grid with three slews (0.02, 0.08 and 0.30 ns) left up to 6.6 % between grid points at tt, with 26 entries beyond both 5 % and 2 ps. Four slews keep every entry within the 5 % or 2 ps that ``signoff`` allows at a grid point.
 
-The interpolation error was measured by simulating every arc at the 23 points that lie halfway between grid points along either axis or both, and comparing with bilinear interpolation of the tables. The following table gives the result of ``python3 -m udtally.characterise.midpoints --corner tt`` and ``--corner ss``, run after ``make characterise``.
+The interpolation error was measured by simulating every arc at the 23 points that lie halfway between grid points along either axis or both, and comparing with bilinear interpolation of the tables. The following table gives the result of ``python3 -m udtally.characterise.midpoints --corner tt sttl_engen sttl_join3`` and the same with ``--corner ss``, run after ``make characterise`` at the redrawn completion cells. Without the cell names the script also takes the sense gate, whose statetable it cannot read, and stops.
 
 .. list-table::
    :header-rows: 1
@@ -100,14 +102,16 @@ The interpolation error was measured by simulating every arc at the 23 points th
      - Beyond 5 % and 2 ps
    * - tt
      - 920
-     - −4.1 % (sttl_engen Q_B to EO_B rise, 0.225 ns, 19 fF)
-     - +4.7 % (sttl_engen Q_B to EO_B rise, 0.0425 ns, 2 fF)
-     - 0
+     - −4.3 % (sttl_join3 D3 to J rise, 0.225 ns, 19 fF)
+     - +112 % (sttl_engen Q to EO_B rise, 0.3 ns, 5 fF)
+     - 34, all slews of sttl_engen
    * - ss
      - 920
-     - −2.7 % (sttl_engen Q_B to EO_B rise, 0.225 ns, 5 fF)
-     - +4.1 % (sttl_engen Q_B to EO_B rise, 0.225 ns, 19 fF)
-     - 0
+     - −2.8 % (sttl_join3 D3 to J rise, 0.3 ns, 19 fF)
+     - +74 % (sttl_engen Q_B to EO_B rise, 0.3 ns, 5 fF)
+     - 28, all slews of sttl_engen
+
+The delays hold everywhere. The slews of sttl_engen do not, because each of its arcs is non-unate with two side states, and each entry is that of the slower side state. The two paths differ by a stage (EO falls through the series pair of the AOI21 when Q rises with Q_B high, and through the NOR when Q falls with Q_B low), so their slews differ by up to a factor of two, and the slower side changes between grid points. Tables per side state, with a ``when`` condition each, are not written yet, and the item stands in signoff/pending. The NAND cell before the redesign had no such arc, and its largest slew error was +4.7 % at tt.
 
 3 Delays
 --------

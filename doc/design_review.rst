@@ -141,7 +141,7 @@ Revision 4 closes the decision budget with the loads measured on the built cells
      - Near its offset the gate holds Q and Q_B both low for about 0.5 ns. At S = 4, ss, with g4 at its offset, the NAND of sttl_engen reads both-low as done and E2 is released on half-moved thresholds, so the count is 111. In the second layer both-low forces the NAND latch of sttl_obuf to Y = 1 and raises DONE.
      - serious
      - sttl_engen gives done only when exactly one of Q and Q_B is low, and sttl_obuf sets and resets Y only on the two decided states and drives G = Q and not Q_B.
-     - Pending: the redrawn sttl_engen with a both-low case in signoff's logic check, sttl_obuf with its both-low logic case, and the case of pop73_timing with one gate held at its offset. The sttl_engen of the library still reads both-low as done.
+     - sttl_engen is redrawn: EO is an AOI21 of Q, Q_B and their NOR, high only while exactly one of Q and Q_B is low, and EO_B an OAI21 of Q, Q_B and their NAND. signoff's logic check runs it over every input state, both-low included, where it must read EO low and EO_B high. Pending: sttl_obuf with its both-low logic case, and the case of pop73_timing with one gate held at its offset.
 
 The budget study of revision 4 chose a tile of two 2.4 µm squares and a 36 µm switch, against the hand estimate of about 2.7 µm and 50 µm. The input load at ss is 29.6 fF against 37.7 fF at tt, and the study takes each corner's own load, which leaves a smaller node at ss with the MIM at bcs. Vmim arrays with cuts on MIM.d at every edge, which keep Magic's full DRC clean, exist for sides up to 2.40 µm and from 2.82 µm, so 2.4 µm is also the largest side below that gap.
 
