@@ -41,7 +41,7 @@ The following table lists the top-level folders.
 | `lef/` | committed LEF abstracts, written by `udtally/views/lef.py` |
 | `lib/` | committed Liberty of the row cells at tt and ss, written by `udtally/characterise` |
 | `verilog/` | committed Verilog models of the logic cells, written by `udtally/characterise/verilog.py` |
-| `benches/` | SPICE benches that `signoff` runs on the extracted netlists with their post scripts, and a hand-written delay deck |
+| `benches/` | SPICE benches that `signoff` runs on the extracted netlists with their post scripts, and two hand-written decks of sttl_engen (its delay against the Liberty, and EO when Q and Q_B both fall) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
 | `doc/` | cell datasheets, Monte Carlo results, design review table, CI stage times and characterisation |
