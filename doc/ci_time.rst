@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. Each stage of ``.ci/run`` has
 2 Times
 -------
 
-The following table gives the stage times of the run on 2026-12-20 at commit be5045d, which builds the nine row cells cw_unit, fn_reset, sttl_engen, sttl_join3, sttl_sense_x1, t_bias, tap_bias, fill_bias_1 and fill_bias_2 and the test rows cw_unit_row4 and cw_unit_row4_narrow, characterises the nine row cells at tt and ss, and runs the tail_lead bench of the sense gate at tt, ss and ss at -40 °C. The Python packages were already present on the machine, so the install stage only checked them. A ``make datasheets`` ran on the other six cores of the machine during the first 16 minutes of the run.
+The following table gives the stage times of the run on 2026-12-21 at commit e43a724, which builds the nine row cells and the two test rows, places and routes the slice (``make slice``), characterises the nine row cells at tt and ss, and signs off the slice with its slice_function bench and its planted fault. The Python packages were already present on the machine, so the install stage only checked them. A ``signoff run`` of the same commit, a characterisation and the Monte Carlo free ``midpoints`` runs of another checkout ran on the other six cores of the machine during most of the run, so every stage ran slower than on a quiet machine.
 
 .. list-table::
    :header-rows: 1
@@ -19,24 +19,26 @@ The following table gives the stage times of the run on 2026-12-20 at commit be5
      - Measured
    * - install
      - 6 min
-     - 4 s
+     - 6 s
    * - generate cells, route pop73
      - 6 min
-     - 1 s (no routed block yet)
+     - 92 s (cells 1 s, placement, OpenROAD routing and merge of the slice 91 s)
    * - signoff extract and characterisation
      - 12 min
-     - 405 s (extract 5 s, characterisation 400 s)
+     - 570 s (extract 8 s, characterisation 562 s)
    * - pytest and own checks
      - 4 min
-     - 379 s (pin access 333 s, pytest 24 s, setup of E_B 17 s, Magic DRC of the tiles 5 s), over its cap
+     - 540 s (pin access 473 s, pytest 32 s, setup of E_B 26 s, Magic DRC of the tiles 7 s), over its cap
    * - signoff run, faults included
      - 30 min
-     - 1045 s
+     - 1531 s
    * - whole run
      - 60 min
-     - 1832 s (sum of the stage lines)
+     - 2739 s (sum of the stage lines)
 
-The pytest and own checks stage is over its cap, and the overrun stands in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. Within ``signoff run``, the spec check took 726 s, most of it the tail_lead bench, whose nine transients per corner take about 3.5 min at tt and 6 min at ss each on one core. DRC took 60 s, abutment 54 s, logic 497 s and arcs 495 s, run side by side on the two cores, and the four planted faults took 317 s. The characterisation grew by the bisection of the setup of E_B, 22 runs per corner.
+The pytest and own checks stage is over its cap, and the overrun stands in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. Within ``signoff run``, the spec check took 890 s, most of it the tail_lead bench and the slice_function bench, logic 836 s and arcs 439 s, run side by side on the two cores, and the five planted faults took 640 s, of which the swap of PHI and TH on the slice routes the slice again and simulates it at tt and ss. DRC took 44 s, LVS and extraction of the slice among the other cells 97 s, and the routed check 74 s.
+
+The run at commit be5045d, before the slice, took 1832 s: characterisation 405 s, pytest and own checks 379 s (pin access 333 s) and ``signoff run`` 1045 s, within which the spec check took 726 s, DRC 60 s, abutment 54 s, logic 497 s and arcs 495 s, and the four planted faults 317 s. A ``make datasheets`` ran on the other six cores during its first 16 minutes.
 
 The run at commit 3c189bc, before the tail_lead bench and the setup of E_B, took 1310 s: characterisation 362 s, pytest and own checks 324 s (pin access 294 s) and ``signoff run`` 618 s, within which DRC took 45 s, abutment 65 s, logic 265 s and arcs 249 s. On the same machine, with nothing else running, the pin access of the row cells of commit 14a2381 took 195 s and that of the cells of commit 3c189bc took 295 s, so the wider switch added about half. In the CI run at commit 14a2381 the same check took 89 s, so the machine also ran about twice as slow in that run, and the characterisation and ``signoff run`` stages show the same.
 

@@ -111,7 +111,7 @@ Revision 3 states how the reset switch is measured and how its charge is cancell
      - A slice node of two tiles and a 54 µm switch steps +264 mV at release, so the slice bench could not fail on the hazards it exists for.
      - moderate
      - Slice nodes are padded to the macro's node capacitance, node routes are drawn as in the macro, and a half-unit step comes from a half-swing plate.
-     - The routed slice (doc/slice.rst) pads each node to 19 tiles, draws the node routes between VSS shields, and steps one plate by VDD/2. In the ``signoff run`` at commit 226a3aa, slice_function decided right at tt and ss on the extracted slice with margins of 22.5 mV and 21.1 mV, a release differential under 0.1 mV and a unit of 47.0 mV and 43.5 mV, and the planted fault slice_phi_th_swapped made slice_decisions fail. The same fault on pop73 needs pop73_vectors.
+     - The routed slice (doc/slice.rst) pads each node to 19 tiles, draws the node routes between VSS shields, and steps one plate by VDD/2. In the ``signoff run`` at commit e43a724, slice_function decided right at tt and ss on the extracted slice with margins of 22.6 mV and 21.1 mV, a release differential under 0.1 mV and a unit of 47.1 mV and 43.5 mV, and the planted fault slice_phi_th_swapped made slice_decisions fail. The same fault on pop73 needs pop73_vectors.
 
 3 Review of revision 4
 ----------------------

@@ -116,7 +116,7 @@ The rows slice_decisions (no wrong decision, at tt and ss) and slice_margin (pri
 5 Results
 ---------
 
-The following table gives the figures of the extracted slice from the ``signoff run`` of commit 226a3aa.
+The following table gives the figures of the extracted slice from the ``signoff run`` of commit e43a724.
 
 .. list-table::
    :header-rows: 1
@@ -129,36 +129,36 @@ The following table gives the figures of the extracted slice from the ``signoff 
      - 0
      - 0
    * - margin_phi_mv
-     - 22.85
-     - 21.33
+     - 22.86
+     - 21.34
    * - margin_th_mv
-     - 22.54
-     - 21.07
+     - 22.63
+     - 21.15
    * - ab_phi_mv
-     - 36.36
-     - 8.82
+     - 36.49
+     - 8.71
    * - ab_th_mv
-     - 47.84
-     - 18.82
+     - 48.07
+     - 19.13
    * - release_mv
-     - 0.054
-     - 0.042
+     - 0.059
+     - 0.048
    * - unit_phi_mv
      - 47.22
      - 43.66
    * - unit_th_mv
-     - 47.00
-     - 43.48
+     - 47.05
+     - 43.51
    * - delay_phi_ps
-     - 523.3
-     - 1040.8
+     - 545.8
+     - 1081.3
    * - delay_th_ps
-     - 542.9
-     - 1071.6
+     - 556.7
+     - 1096.3
 
-The margin is about half a unit, less the charge that the tail still draws after release. The release differential is under 0.1 mV, because both switches open on the same R and R_B edges and see the same T. The unit on each node lies within 0.5 % of the other, and ``make hand-check`` compares it with VDD·Cu/Ctot from the extracted slice: the MIM of one tile and all the capacitance on the node in the extracted netlist, one live input with the tails on (37.73 fF) and the open switch of the fn_reset_dc bench at tt.
+The margin is about half a unit, less the charge that the tail still draws after release. The release differential is under 0.1 mV, because both switches open on the same R and R_B edges and see the same T. The unit on each node lies within 0.5 % of the other, and ``make hand-check`` compares it with VDD·Cu/Ctot from the extracted slice: the MIM of one tile and all the capacitance on the node in the extracted netlist, one live input with the tails on (37.73 fF) and the open switch of the fn_reset_dc bench at tt. The hand figure is 46.37 mV on PHI and 46.21 mV on TH at tt, and the bench reads 1.8 % more on both.
 
-The extracted slice decides in 523 ps (phi case) at tt, against about 390 ps for the extracted gate released on 22 mV from sources in the tail_lead bench with a 4 ns lead. The schematic slice decides in 229 ps. The difference was not traced in this work.
+The extracted slice decides in 546 ps (phi case) at tt, against about 390 ps for the extracted gate released on 22 mV from sources in the tail_lead bench with a 4 ns lead. The schematic slice decides in 229 ps. The difference was not traced in this work.
 
 Each node carries 343 fF of MIM (38 squares by the process figures) and 46 fF (PHI) and 47 fF (TH) of extracted wiring. About 14 fF of that is the node strips of the 19 tiles, so the node routes with the switch's N strap and the gate's inputs come to about 32 fF and 34 fF, against the 20 fF that the decision budget still allows for node wiring. The largest couplings of a switching net into a node are 1.3 fF from J into TH and 0.75 fF from R_B into PHI.
 
