@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. Each stage of ``.ci/run`` has
 2 Times
 -------
 
-The following table gives the stage times of the run on 2026-12-21 at commit e43a724, which builds the nine row cells and the two test rows, places and routes the slice (``make slice``), characterises the nine row cells at tt and ss, and signs off the slice with its slice_function bench and its planted fault. The Python packages were already present on the machine, so the install stage only checked them. A ``signoff run`` of the same commit, a characterisation and the Monte Carlo free ``midpoints`` runs of another checkout ran on the other six cores of the machine during most of the run, so every stage ran slower than on a quiet machine.
+The following table gives the stage times of the run on 2026-12-21 at commit e43a724, which builds the nine row cells and the two test rows, places and routes the slice (``make slice``), characterises the nine row cells at tt and ss, and signs off the slice with its slice_function bench and its planted fault. The Python packages were already present on the machine, so the install stage only checked them. A ``signoff run`` of the same commit, a characterisation and the interpolation runs (``midpoints``) of another checkout ran on the other six cores of the machine during most of the run, so every stage ran slower than on a quiet machine.
 
 .. list-table::
    :header-rows: 1
