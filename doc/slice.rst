@@ -116,7 +116,7 @@ The rows slice_decisions (no wrong decision, at tt and ss) and slice_margin (pri
 5 Results
 ---------
 
-The following table gives the figures of the extracted slice from the ``signoff run`` of commit e43a724.
+The following table gives the figures of the extracted slice from the ``signoff run`` of commit 424418d, with the sttl_engen and sttl_join3 of section 5 of the architecture (revision 4).
 
 .. list-table::
    :header-rows: 1
@@ -129,20 +129,20 @@ The following table gives the figures of the extracted slice from the ``signoff 
      - 0
      - 0
    * - margin_phi_mv
-     - 22.86
-     - 21.34
-   * - margin_th_mv
-     - 22.63
+     - 22.64
      - 21.15
+   * - margin_th_mv
+     - 22.84
+     - 21.33
    * - ab_phi_mv
-     - 36.49
-     - 8.71
+     - 36.20
+     - 8.68
    * - ab_th_mv
-     - 48.07
-     - 19.13
+     - 47.89
+     - 18.64
    * - release_mv
-     - 0.059
-     - 0.048
+     - −0.132
+     - −0.116
    * - unit_phi_mv
      - 47.22
      - 43.66
@@ -150,17 +150,19 @@ The following table gives the figures of the extracted slice from the ``signoff 
      - 47.05
      - 43.51
    * - delay_phi_ps
-     - 545.8
-     - 1081.3
+     - 572.1
+     - 1125.8
    * - delay_th_ps
-     - 556.7
-     - 1096.3
+     - 595.5
+     - 1163.2
 
-The margin is about half a unit, less the charge that the tail still draws after release. The release differential is under 0.1 mV, because both switches open on the same R and R_B edges and see the same T. The unit on each node lies within 0.5 % of the other, and ``make hand-check`` compares it with VDD·Cu/Ctot from the extracted slice: the MIM of one tile and all the capacitance on the node in the extracted netlist, one live input with the tails on (37.73 fF) and the open switch of the fn_reset_dc bench at tt. The hand figure is 46.37 mV on PHI and 46.21 mV on TH at tt, and the bench reads 1.8 % more on both.
+In the run of commit e43a724, before sttl_engen and sttl_join3 were redrawn, the margins were 22.86 mV and 22.63 mV at tt and 21.34 mV and 21.15 mV at ss, the release differential 0.059 mV and 0.048 mV, the units the same to 0.01 mV, and the delays 545.8 ps and 556.7 ps at tt and 1081.3 ps and 1096.3 ps at ss. The redrawn sttl_engen loads Q and Q_B with 15.7 fF each at tt against 3.3 fF, which adds 26 ps to 39 ps at tt and 44 ps to 67 ps at ss, and the routes of the slice changed with the wider cells.
 
-The extracted slice decides in 546 ps (phi case) at tt, against about 390 ps for the extracted gate released on 22 mV from sources in the tail_lead bench with a 4 ns lead. The schematic slice decides in 229 ps. The difference was not traced in this work.
+The margin is about half a unit, less the charge that the tail still draws after release. The release differential is under 0.15 mV, because both switches open on the same R and R_B edges and see the same T. The unit on each node lies within 0.5 % of the other, and ``make hand-check`` compares it with VDD·Cu/Ctot from the extracted slice: the MIM of one tile and all the capacitance on the node in the extracted netlist, one live input with the tails on (37.73 fF) and the open switch of the fn_reset_dc bench at tt. The hand figure is 46.37 mV on PHI and 46.20 mV on TH at tt, and the bench reads 1.8 % more on both.
 
-Each node carries 343 fF of MIM (38 squares by the process figures) and 46 fF (PHI) and 47 fF (TH) of extracted wiring. About 14 fF of that is the node strips of the 19 tiles, so the node routes with the switch's N strap and the gate's inputs come to about 32 fF and 34 fF, against the 20 fF that the decision budget still allows for node wiring. The largest couplings of a switching net into a node are 1.3 fF from J into TH and 0.75 fF from R_B into PHI.
+The extracted slice decides in 572 ps (phi case) at tt, against about 390 ps for the extracted gate released on 22 mV from sources in the tail_lead bench with a 4 ns lead. The schematic slice of commit 403a22e, run by ``signoff sim --schematic``, decided in 229 ps. The difference was not traced in this work.
+
+Each node carries 343 fF of MIM (38 squares by the process figures) and 46 fF (PHI) and 47 fF (TH) of extracted wiring. About 14 fF of that is the node strips of the 19 tiles, so the node routes with the switch's N strap and the gate's inputs come to about 32 fF and 34 fF, against the 20 fF that the decision budget still allows for node wiring. The largest couplings of a switching net into a node are 1.3 fF from J_B into TH and 0.75 fF from R_B into PHI (extraction of commit 424418d).
 
 6 Flow
 ------
