@@ -196,34 +196,16 @@ def tile_capacitances(path):
     path = Path(path)
     if not path.is_file():
         raise HandError(f"{path}: no extracted tile")
-    unit, strip, squares = 0.0, 0.0, 0
     for line in path.read_text(errors="replace").splitlines():
         words = line.split()
-        if len(words) < 4 or words[0].startswith(("*", ".")):
-            continue
-        nets = {words[1], words[2]}
-        if words[0][0].upper() == "X" and words[3] == "cap_cmim":
-            sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
-            try:
-                width, length = (float(sizes[key].rstrip("u")) for key in ("w", "l"))
-            except (KeyError, ValueError):
-                raise HandError(f"{path}: cap_cmim without a readable w and l: {line.strip()!r}") from None
-            if nets != {"N", "P"}:
-                raise HandError(f"{path}: a cap_cmim between {' and '.join(sorted(nets))}")
-            unit += mim_ff(width, length)
-            squares += 1
-        elif words[0][0].upper() == "C" and "N" in nets:
-            try:
-                value = float(words[3]) * 1e15
-            except ValueError:
-                raise HandError(f"{path}: capacitor value {words[3]!r}") from None
-            if nets == {"N", "P"}:
-                unit += value
-            else:
-                strip += value
-    if not squares:
-        raise HandError(f"{path}: no cap_cmim between N and P")
-    return unit, strip
+        if len(words) >= 4 and words[0][0].upper() == "X" and words[3] == "cap_cmim" and \
+                {words[1], words[2]} != {"N", "P"}:
+            raise HandError(f"{path}: a cap_cmim between {' and '.join(sorted({words[1], words[2]}))}")
+    try:
+        unit, total = node_capacitances(path, "N", "P")
+    except HandError as error:
+        raise HandError(f"{error}; no cap_cmim between N and P") from None
+    return unit, total - unit
 
 
 def node_capacitances(path, node, plate):
