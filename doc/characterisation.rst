@@ -116,7 +116,7 @@ The delays hold everywhere. The slews of sttl_engen do not, because each of its 
 3 Delays
 --------
 
-The following table gives the delays at the middle point (0.15 ns, 8 fF) of the committed libraries, in ps. The Verilog models and the cell datasheets quote the same point.
+The following table gives the delays at the middle point (0.15 ns, 8 fF) of the committed libraries, in ps. The Verilog models and the cell datasheets quote the same point. The arcs of sttl_engen are non-unate, and each entry is that of the slower side state.
 
 .. list-table::
    :header-rows: 1
@@ -128,65 +128,65 @@ The following table gives the delays at the middle point (0.15 ns, 8 fF) of the 
      - ss rise
      - ss fall
    * - sttl_engen
-     - Q to EO_B
-     - 100.9
-     - 113.5
-     - 129.9
-     - 157.1
-   * - sttl_engen
-     - Q_B to EO_B
-     - 95.6
-     - 112.1
-     - 124.1
-     - 148.9
-   * - sttl_engen
      - Q to EO
-     - 172.8
-     - 153.0
-     - 255.1
-     - 211.9
+     - 139.5
+     - 138.6
+     - 203.4
+     - 196.1
    * - sttl_engen
      - Q_B to EO
-     - 171.6
-     - 147.9
-     - 246.9
-     - 204.6
+     - 142.6
+     - 140.2
+     - 204.4
+     - 205.1
+   * - sttl_engen
+     - Q to EO_B
+     - 130.3
+     - 136.2
+     - 188.0
+     - 194.4
+   * - sttl_engen
+     - Q_B to EO_B
+     - 129.0
+     - 127.3
+     - 182.6
+     - 184.3
    * - sttl_join3
      - D1 to J
-     - 113.8
-     - 126.5
-     - 146.3
-     - 183.7
+     - 105.4
+     - 114.8
+     - 135.6
+     - 166.1
    * - sttl_join3
      - D2 to J
-     - 109.1
-     - 125.1
-     - 140.4
-     - 176.6
+     - 100.5
+     - 113.3
+     - 130.3
+     - 159.5
    * - sttl_join3
      - D3 to J
-     - 102.7
-     - 118.6
-     - 132.7
-     - 161.1
+     - 93.4
+     - 106.5
+     - 122.5
+     - 144.2
    * - sttl_join3
      - D1 to J_B
-     - 192.4
-     - 161.1
-     - 293.7
-     - 223.6
+     - 149.5
+     - 130.5
+     - 222.9
+     - 177.5
    * - sttl_join3
      - D2 to J_B
-     - 191.0
-     - 156.0
-     - 286.5
-     - 216.0
+     - 147.8
+     - 124.6
+     - 216.3
+     - 170.3
    * - sttl_join3
      - D3 to J_B
-     - 184.5
-     - 149.5
-     - 271.1
-     - 206.5
+     - 140.6
+     - 116.1
+     - 201.1
+     - 160.3
 
 4 Cells without logic
 ---------------------
@@ -350,4 +350,4 @@ The figures of the committed libraries, characterised at commit a2dd89e, at the 
 
 ``make characterise`` extracts the row cells, characterises them at every corner of the limits file, writes the Verilog models of the logic cells to ``build/verilog`` and runs the hand-written deck ``benches/engen_delay_hand.sp``. ``make views`` then copies the results into ``lib/`` and ``verilog/``. A corner takes 147 ngspice runs, each in its own folder under ``build/characterise/CORNER``, two at a time on one thread each, and then 44 runs of the setup and hold searches of the sense gate, four searches two at a time. Nine of the runs are of the cells without logic and 30 of the sense gate. At commit a2dd89e, on two cores shared with other work, tt took 162 s and the whole target took 329 s.
 
-The hand-written deck drives Q of sttl_engen with Q_B high and T at 0.75·VDD, at 0.15 ns and 8 fF, and ``udtally/checks/hand_delay.py`` compares its Q to EO_B fall delay with cell_fall of the tt library. It must agree within 3 %, which separates cell_fall from cell_rise (100.9 ps against 113.5 ps at that point) and catches a factor of two. The run gave 113.45 ps in both.
+The hand-written deck raises Q of sttl_engen with Q_B high and T at 0.75·VDD, at 0.15 ns and 30 fF, and ``udtally/checks/hand_delay.py`` compares its Q to EO fall delay with cell_fall of the tt library. At that point EO falls more slowly through the series pair of the AOI21 (Q rising with Q_B high) than through the NOR (Q falling with Q_B low), so the table holds the deck's side state. It must agree within 3 %, which separates cell_fall from cell_rise (188.3 ps against 241.2 ps at that point) and catches a factor of two. At the middle point (8 fF) the two edges lie within 1 % of each other, which is why the deck runs at the largest load. The run at the redrawn cell gave 188.33 ps against 188.32 ps in the table.

@@ -488,10 +488,12 @@ def test_specify_delay_follows_a_changed_table(tmp_path):
 # ----------------------------------------------------------------------------
 
 def hand_figures(tmp_path, scale=1.0, kind="cell_fall"):
-    data = recorded_summary()
+    """The recorded hand run and the table of the redrawn sttl_engen, as characterised at tt."""
+    data = recorded_summary("engen_xor_tt.json")
     library = liberty.read_library(liberty.write_library(data, tmp_path / "udtally_tt.lib"))
     params = hand_delay.deck_params(ROOT / hand_delay.DECK)
-    table_ns = hand_delay.table_entry(library, "sttl_engen", "EO_B", "Q", kind, params["slew"] * 1e9, params["load"] * 1e15)
+    table_ns = hand_delay.table_entry(library, "sttl_engen", hand_delay.OUTPUT, hand_delay.RELATED, kind,
+                                      params["slew"] * 1e9, params["load"] * 1e15)
     hand_ps = simulate.read_log(RECORDED / "hand_delay.log", [hand_delay.FIGURE], "hand")[hand_delay.FIGURE]
     return hand_ps, 1e3 * table_ns * scale
 
