@@ -8,7 +8,7 @@ from pathlib import Path
 
 from udtally.characterise.corners import CornerError, corner, read_corners
 from udtally.characterise.measure import CharacteriseError, SLEWS_NS, LOADS_FF, MIDDLE_POINT, plan_of
-from udtally.characterise.simulate import SimulationError, execute_all, node
+from udtally.characterise.simulate import SimulationError, execute_all
 
 CELLS = ["sttl_engen", "sttl_join3"]
 RUNS  = Path("build/side_load")
