@@ -153,11 +153,8 @@ def draw(name, stages, inputs, outputs, nmos_width, pmos_width, length):
             if len(low) != 1 or len(high) != 1:
                 raise ValueError(f"{name}: jumper output {stage.jumper} needs one NMOS and one PMOS diffusion")
             (low,), (high,) = low, high
-            for index in (low,):
-                column = nmos[index]
+            for column in (nmos[low], pmos[high]):
                 drawing.pin("Metal1", stage.jumper, column.x0, column.y0, column.x1, column.y1)
-            column = pmos[high]
-            drawing.pin("Metal1", stage.jumper, column.x0, column.y0, column.x1, column.y1)
             via(drawing, "Via1", x(low), NMOS_VIA_Y, "y", "y")
             via(drawing, "Via1", x(high), JUMPER_Y, "y", "y")
             width = rule("Mn.a") / 2
