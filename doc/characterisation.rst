@@ -348,6 +348,6 @@ The figures of the committed libraries, characterised at commit a2dd89e, at the 
 6 Running
 ---------
 
-``make characterise`` extracts the row cells, characterises them at every corner of the limits file, writes the Verilog models of the logic cells to ``build/verilog`` and runs the hand-written deck ``benches/engen_delay_hand.sp``. ``make views`` then copies the results into ``lib/`` and ``verilog/``. A corner takes 147 ngspice runs, each in its own folder under ``build/characterise/CORNER``, two at a time on one thread each, and then 44 runs of the setup and hold searches of the sense gate, four searches two at a time. Nine of the runs are of the cells without logic and 30 of the sense gate. At commit a2dd89e, on two cores shared with other work, tt took 162 s and the whole target took 329 s.
+``make characterise`` extracts the row cells, characterises them at every corner of the limits file, writes the Verilog models of the logic cells to ``build/verilog`` and runs the hand-written deck ``benches/engen_delay_hand.sp``. ``make views`` then copies the results into ``lib/`` and ``verilog/``. A corner takes 171 ngspice runs by the count that the characteriser prints (155 before the completion cells were redrawn), each in its own folder under ``build/characterise/CORNER``, two at a time on one thread each, and then the bisections of the setup and hold of PHI and TH and of the setup of E_B of the sense gate, which that count leaves out. At commit a2dd89e, on two cores shared with other work, tt took 162 s and the whole target took 329 s.
 
 The hand-written deck raises Q of sttl_engen with Q_B high and T at 0.75·VDD, at 0.15 ns and 30 fF, and ``udtally/checks/hand_delay.py`` compares its Q to EO fall delay with cell_fall of the tt library. At that point EO falls more slowly through the series pair of the AOI21 (Q rising with Q_B high) than through the NOR (Q falling with Q_B low), so the table holds the deck's side state. It must agree within 3 %, which separates cell_fall from cell_rise (188.3 ps against 241.2 ps at that point) and catches a factor of two. At the middle point (8 fF) the two edges lie within 1 % of each other, which is why the deck runs at the largest load. The run at the redrawn cell gave 188.33 ps against 188.32 ps in the table.

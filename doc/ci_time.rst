@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. Each stage of ``.ci/run`` has
 2 Times
 -------
 
-The following table gives the stage times of the run on 2026-12-21 at commit e43a724, which builds the nine row cells and the two test rows, places and routes the slice (``make slice``), characterises the nine row cells at tt and ss, and signs off the slice with its slice_function bench and its planted fault. The Python packages were already present on the machine, so the install stage only checked them. A ``signoff run`` of the same commit, a characterisation and the interpolation runs (``midpoints``) of another checkout ran on the other six cores of the machine during most of the run, so every stage ran slower than on a quiet machine.
+The following table gives the stage times of the run on 2026-12-21 at commit 1d09d39, which builds the nine row cells with the redrawn sttl_engen and sttl_join3 and the two test rows, places and routes the slice (``make slice``), characterises the nine row cells at tt and ss, runs the side-load check of the completion cells, and signs off the library, the slice with its slice_function bench and the five planted faults. The Python packages were already present on the machine, so the install stage only checked them. The run of commit 7f7cd94 (below) ran on two other cores of the machine during its first 35 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -19,24 +19,26 @@ The following table gives the stage times of the run on 2026-12-21 at commit e43
      - Measured
    * - install
      - 6 min
-     - 6 s
+     - 4 s
    * - generate cells, route pop73
      - 6 min
-     - 92 s (cells 1 s, placement, OpenROAD routing and merge of the slice 91 s)
+     - 77 s (cells 1 s, placement, OpenROAD routing and merge of the slice 76 s)
    * - signoff extract and characterisation
      - 12 min
-     - 570 s (extract 8 s, characterisation 562 s)
+     - 682 s (extract 7 s, characterisation 675 s)
    * - pytest and own checks
      - 4 min
-     - 540 s (pin access 473 s, pytest 32 s, setup of E_B 26 s, Magic DRC of the tiles 7 s), over its cap
+     - 497 s (pin access 373 s, side load of the completion cells 60 s, pytest 34 s, setup of E_B 24 s, Magic DRC of the tiles 5 s), over its cap
    * - signoff run, faults included
      - 30 min
-     - 1531 s
+     - 1393 s
    * - whole run
      - 60 min
-     - 2739 s (sum of the stage lines)
+     - 2653 s (sum of the stage lines)
 
-The pytest and own checks stage is over its cap, and the overrun stands in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. Within ``signoff run``, the spec check took 890 s, most of it the tail_lead bench and the slice_function bench, logic 836 s and arcs 439 s, run side by side on the two cores, and the five planted faults took 640 s, of which the swap of PHI and TH on the slice routes the slice again and simulates it at tt and ss. DRC took 44 s, LVS and extraction of the slice among the other cells 97 s, and the routed check 74 s.
+The pytest and own checks stage is over its cap, and the overrun stands in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. The characterisation took 675 s against its cap of 12 minutes, about 110 s more than in the run of 7f7cd94 beside it, of which the redrawn completion cells take a share with their non-unate arcs (171 runs a corner against 147). Within ``signoff run``, the spec check took 840 s, logic 807 s and arcs 724 s, run side by side on the two cores, and the five planted faults took 551 s, of which the swap of PHI and TH on the slice routes the slice again and simulates it at tt and ss. DRC took 73 s, LVS and extraction 211 s and the routed check 100 s.
+
+The run at commit 7f7cd94, with the slice but before the completion cells were redrawn, took 2448 s on two cores beside other runs: the slice 54 s, characterisation 545 s, pytest and own checks 394 s (pin access 335 s) and ``signoff run`` 1442 s. The first run with the slice, at commit e43a724, took 2739 s beside a ``signoff run`` and characterisation runs on the other six cores, with 91 s for the slice.
 
 The run at commit be5045d, before the slice, took 1832 s: characterisation 405 s, pytest and own checks 379 s (pin access 333 s) and ``signoff run`` 1045 s, within which the spec check took 726 s, DRC 60 s, abutment 54 s, logic 497 s and arcs 495 s, and the four planted faults 317 s. A ``make datasheets`` ran on the other six cores during its first 16 minutes.
 
