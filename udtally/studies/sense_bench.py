@@ -2,11 +2,11 @@
 # sense_bench.py   decision testbench of the sense gate
 # ============================================================================
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from udtally.bench_figures import BenchError, number
 from udtally.characterise.corners import header
 from udtally.characterise.simulate import OPTIONS, SETTLED, SimulationError, subckt_ports
 
@@ -38,10 +38,6 @@ NODES = {"PHI": "phi", "TH": "th", "E": "e", "E_B": "e_b", "Q": "q", "Q_B": "q_b
 
 DECISION = re.compile(r"^decision\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 KINDS    = ("bracket", "bisect", "sweep")
-
-
-class BenchError(Exception):
-    """A sample has no usable decision."""
 
 
 def instance(netlist, cell=CELL):
@@ -139,16 +135,6 @@ class Decision:
     differential: float     # mV, PHI above TH
     q:            float     # V at the end of the run
     q_b:          float
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{where}: {text!r} is no number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: {text!r} is not finite")
-    return value
 
 
 def read_decisions(path, label):
