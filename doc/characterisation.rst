@@ -111,7 +111,7 @@ The interpolation error was measured by simulating every arc at the 23 points th
      - +74 % (sttl_engen Q_B to EO_B rise, 0.3 ns, 5 fF)
      - 28, all slews of sttl_engen
 
-The delays hold everywhere. The slews of sttl_engen do not, because each of its arcs is non-unate with two side states, and each entry is that of the slower side state. The two paths differ by a stage (EO falls through the series pair of the AOI21 when Q rises with Q_B high, and through the NOR when Q falls with Q_B low), so their slews differ by up to a factor of two, and the slower side changes between grid points. Tables per side state, with a ``when`` condition each, are not written yet, and the item stands in signoff/pending. The NAND cell before the redesign had no such arc, and its largest slew error was +4.7 % at tt.
+The delays of sttl_join3 hold everywhere. Each arc of sttl_engen is non-unate with two side states, and each entry is that of the slower one. The two paths differ by a stage (EO falls through the series pair of the AOI21 when Q rises with Q_B high, and through the NOR when Q falls with Q_B low), and their slews differ by up to a factor of two. The side state that an entry leaves out is faster than the delay table, and its slew can differ from the slew table by that factor. The committed tables of sttl_engen miss 5 % and 2 ps for that side state, at grid points as well as between them, in delay and in slew. Where the slower side is the one with the other output low, the entry describes a state that a sense gate which decides cleanly never presents. A path through sttl_engen can therefore be timed slow at sttl_engen and fast at the cell that it drives, and the two errors can cancel in the sum of the path. The midpoint comparison above takes the same slower side state as the tables, so it cannot see this miss. Its slew errors of sttl_engen come from the slower side changing between grid points. Tables per side state, with a ``when`` condition each, are not written yet, and the item stands in signoff/pending. The NAND cell before the redesign had no such arc, and its largest slew error was +4.7 % at tt.
 
 3 Delays
 --------
