@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. Each stage of ``.ci/run`` has
 2 Times
 -------
 
-The following table gives the stage times of the run on 2026-12-21 at commit 1d09d39, which builds the nine row cells with the redrawn sttl_engen and sttl_join3 and the two test rows, places and routes the slice (``make slice``), characterises the nine row cells at tt and ss, runs the side-load check of the completion cells, and signs off the library, the slice with its slice_function bench and the five planted faults. The Python packages were already present on the machine, so the install stage only checked them. The run of commit 7f7cd94 (below) ran on two other cores of the machine during its first 35 minutes.
+The following table gives the stage times of the run on 2026-12-21 at commit 03f343f, in a fresh clone, on two cores (``taskset -c 0,1``) with an empty HOME. It builds the nine row cells and the two test rows, places and routes the slice (``make slice``), characterises the nine row cells at tt and ss, runs the own checks and pytest, and signs off the library, the slice with its slice_function bench and the five planted faults. The caps are those of section 12 of the architecture (revision 5), which also keeps 20 minutes for pop73 in ``signoff run`` and 8 minutes for the spread between runs. The Python packages were already present on the machine, so the install stage only checked them.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,27 @@ The following table gives the stage times of the run on 2026-12-21 at commit 1d0
      - Cap
      - Measured
    * - install
-     - 6 min
-     - 4 s
-   * - generate cells, route pop73
-     - 6 min
-     - 77 s (cells 1 s, placement, OpenROAD routing and merge of the slice 76 s)
-   * - signoff extract and characterisation
-     - 12 min
-     - 682 s (extract 7 s, characterisation 675 s)
-   * - pytest and own checks
+     - 2 min
+     - 12 s
+   * - generate cells, route the slice and pop73
      - 4 min
-     - 497 s (pin access 373 s, side load of the completion cells 60 s, pytest 34 s, setup of E_B 24 s, Magic DRC of the tiles 5 s), over its cap
-   * - signoff run, faults included
-     - 30 min
-     - 1393 s
+     - 47 s (cells 1 s, placement, OpenROAD routing and merge of the slice 47 s)
+   * - signoff extract and characterisation
+     - 8 min
+     - 471 s (extract 5 s, characterisation 466 s)
+   * - pytest and own checks
+     - 3 min
+     - 305 s (pin access 217 s, side load of the completion cells 42 s, pytest 26 s, setup of E_B 16 s, Magic DRC of the tiles 3 s), over its cap
+   * - signoff run of the library and the slice, faults included
+     - 15 min
+     - 939 s, over its cap
    * - whole run
      - 60 min
-     - 2653 s (sum of the stage lines)
+     - 1775 s (sum of the stage lines)
 
-The pytest and own checks stage is over its cap, and the overrun stands in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. The characterisation took 675 s against its cap of 12 minutes, about 110 s more than in the run of 7f7cd94 beside it, of which the redrawn completion cells take a share with their non-unate arcs (171 runs a corner against 147). Within ``signoff run``, the spec check took 840 s, logic 807 s and arcs 724 s, run side by side on the two cores, and the five planted faults took 551 s, of which the swap of PHI and TH on the slice routes the slice again and simulates it at tt and ss. DRC took 73 s, LVS and extraction 211 s and the routed check 100 s.
+Two stages are over their caps, and both overruns stand in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. Within ``signoff run``, the spec check took 564 s, logic 524 s and arcs 226 s, run side by side on the two cores, and the five planted faults took 374 s, of which the swap of PHI and TH on the slice routes the slice again and simulates it at tt and ss. DRC took 62 s, LVS and extraction 75 s each, the routed check 74 s and abutment 105 s. The characterisation stage is 9 s inside its cap.
+
+The run at commit 1d09d39, with the same cells, took 2653 s on two cores, with the run of commit 7f7cd94 (below) on two other cores of the machine during its first 35 minutes: the slice 76 s, characterisation 675 s, pytest and own checks 497 s (pin access 373 s, side load 60 s, pytest 34 s, setup of E_B 24 s) and ``signoff run`` 1393 s, within which the spec check took 840 s, logic 807 s, arcs 724 s and the five planted faults 551 s. It was timed against the caps of revision 4 of the architecture (6, 6, 12, 4 and 30 minutes in the order of the table).
 
 The run at commit 7f7cd94, with the slice but before the completion cells were redrawn, took 2448 s on two cores beside other runs: the slice 54 s, characterisation 545 s, pytest and own checks 394 s (pin access 335 s) and ``signoff run`` 1442 s. The first run with the slice, at commit e43a724, took 2739 s beside a ``signoff run`` and characterisation runs on the other six cores, with 91 s for the slice.
 
