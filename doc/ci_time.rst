@@ -36,7 +36,7 @@ The following table gives the stage times of the run on 2026-12-21 at commit 03f
      - 60 min
      - 1775 s (sum of the stage lines)
 
-Two stages are over their caps, and both overruns stand in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. Within ``signoff run``, the spec check took 564 s, logic 524 s and arcs 226 s, run side by side on the two cores, and the five planted faults took 374 s, of which the swap of PHI and TH on the slice routes the slice again and simulates it at tt and ss. DRC took 62 s, LVS and extraction 75 s each, the routed check 74 s and abutment 105 s. The characterisation stage is 9 s inside its cap.
+Two stages are over their caps, and both overruns stand in signoff/pending. OpenROAD's pin access spends most of its time on the Metal1 strips R and R_B and the Metal3 N strap of fn_reset, which the 36 µm switch made longer. The cut by design, shorter pin shapes on the strips of fn_reset, is not made yet. Within ``signoff run``, the spec check took 564 s, logic 524 s and arcs 226 s, run side by side on the two cores, and the five planted faults took 374 s, of which the swap of PHI and TH on the slice routes the slice again and simulates it at tt and ss. DRC took 62 s, LVS and extraction 75 s each, the routed check 74 s and abutment 105 s. The characterisation stage is 9 s inside its cap. A second run of the same cells at commit 6503940, also in a fresh clone on two cores, took 2868 s, with pin access 405 s, extract and characterisation 726 s and ``signoff run`` 1507 s, so the characterisation stage is over its cap in one run of two and stands in signoff/pending too.
 
 The run at commit 1d09d39, with the same cells, took 2653 s on two cores, with the run of commit 7f7cd94 (below) on two other cores of the machine during its first 35 minutes: the slice 76 s, characterisation 675 s, pytest and own checks 497 s (pin access 373 s, side load 60 s, pytest 34 s, setup of E_B 24 s) and ``signoff run`` 1393 s, within which the spec check took 840 s, logic 807 s, arcs 724 s and the five planted faults 551 s. It was timed against the caps of revision 4 of the architecture (6, 6, 12, 4 and 30 minutes in the order of the table).
 
